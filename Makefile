@@ -1,0 +1,73 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# yosys-abc can hang under a long TMPDIR
+export TMPDIR := /tmp
+
+SAR := build/sar
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110
+
+.PHONY: all build tables sar decks check test signoff pending strong-field corners clean
+
+all: build
+	signoff sim signoff/daywur.toml wake_0110 --corner tt
+
+build: tables sar decks
+
+tables: build/tables/.done
+
+build/tables/.done: daywur/tables.py
+	$(PYTHON) -m daywur.tables --out build/tables
+	touch $@
+
+sar: $(SAR)/sar.sp $(SAR)/sar.vvp
+
+$(SAR)/sar_syn.json: rtl/sar.sv flow/sar_synth.tcl
+	mkdir -p $(SAR)
+	yosys -q -l $(SAR)/synth.log -c flow/sar_synth.tcl
+
+$(SAR)/sar.sp: $(SAR)/sar_syn.json daywur/gatenet.py
+	$(PYTHON) -m daywur.gatenet $< $@
+
+$(SAR)/sar.vvp: rtl/sar.sv
+	mkdir -p $(SAR)
+	iverilog -g2012 -o $@ $<
+
+# the packet decks are generated, and must equal what the generator writes now
+decks: benches/packets.py
+	$(PYTHON) benches/packets.py
+	git diff --exit-code -- $(PACKETS:%=benches/%.sp)
+
+check: build test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@$(PYTHON) -m daywur.walltime build/signoff
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# recorded runs, outside CI
+strong-field: build
+	signoff sim signoff/daywur.toml strong_field --corner tt
+	signoff sim signoff/daywur.toml strong_field --corner ss_cold
+	signoff sim signoff/daywur.toml strong_field --corner ff_hot
+
+corners: build
+	@for bench in $(PACKETS) calibration threshold delay_line dac startup; do \
+	  for corner in ss_cold ff_hot; do \
+	    signoff sim signoff/daywur.toml $$bench --corner $$corner; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+calibration time from a 10 us supply ramp, bias from zero, gate-level sar on transistors
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
+rreset reset rst_n 1k
+
+* host clock, stopped by the host once cal_done is high
+vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+xhost clk clock_b cal_done vdd 0 sg13g2_nor2_1
+
+rid3 id3 0 1k
+rid2 id2 vdd 1k
+rid1 id1 vdd 1k
+rid0 id0 0 1k
+rclear clear 0 1k
+
+* coil with no carrier
+lcoil 0 coil 4u
+rcoil coil rf 17.0
+
+xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
+.include circuits/core.sp
+.include circuits/daywur.sp
+.include build/sar/sar.sp
+
+.tran 5n 110u 0 50n
+.save v(vdd) v(cal_done) v(cal_fail)
+.control
+run
+let half = v(vdd)[length(v(vdd))-1]/2
+meas tran cross when v(vdd)=1.08 rise=1
+meas tran done when v(cal_done)=$&half rise=1
+let done_us = (done - cross)*1e6
+meas tran fail_level find v(cal_fail) at=109u
+let fail = fail_level gt half
+echo "done_us = $&done_us"
+echo "cal_fail = $&fail"
+.endc
+.end

@@ -1,0 +1,47 @@
+threshold dac, det_n at every code with the detector attached
+vdd vdd 0 {vdd}
+xbias vdd 0 pb nb bias
+xdet 0 det_n pb det vdd 0 detector
+xdac c4 c3 c2 c1 c0 pb det_n vdd 0 dac
+xload y det vdd 0 sg13g2_inv_1
+
+* binary count, one code every 5 us, through the source resistance of a cell output
+vc0 s0 0 pulse(0 {vdd} 5u 1n 1n {5u-1n} 10u)
+vc1 s1 0 pulse(0 {vdd} 10u 1n 1n {10u-1n} 20u)
+vc2 s2 0 pulse(0 {vdd} 20u 1n 1n {20u-1n} 40u)
+vc3 s3 0 pulse(0 {vdd} 40u 1n 1n {40u-1n} 80u)
+vc4 s4 0 pulse(0 {vdd} 80u 1n 1n {80u-1n} 160u)
+rc0 s0 c0 1k
+rc1 s1 c1 1k
+rc2 s2 c2 1k
+rc3 s3 c3 1k
+rc4 s4 c4 1k
+
+.tran 10n 160u
+.save v(det_n)
+.control
+run
+let level = vector(32)
+let code = 0
+while code lt 32
+  let t = code*5u + 4.9u
+  meas tran settled find v(det_n) at=$&t
+  let level[code] = settled
+  let code = code + 1
+end
+
+* every step, the smallest and the largest
+let step = vector(31)
+let code = 0
+while code lt 31
+  let step[code] = level[code+1] - level[code]
+  let code = code + 1
+end
+let step_min_mv = vecmin(step)*1e3
+let step_max_mv = vecmax(step)*1e3
+let full_scale_mv = level[31]*1e3
+echo "step_min_mv = $&step_min_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "full_scale_mv = $&full_scale_mv"
+.endc
+.end

@@ -1,0 +1,43 @@
+idle power after calibration, clock stopped by the host, no carrier
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
+rreset reset rst_n 1k
+
+* host clock, stopped by the host once cal_done is high
+vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+xhost clk clock_b cal_done host_vdd 0 sg13g2_nor2_1
+vhost host_vdd 0 {vdd}
+
+rid3 id3 0 1k
+rid2 id2 vdd 1k
+rid1 id1 vdd 1k
+rid0 id0 0 1k
+rclear clear 0 1k
+
+lcoil 0 coil 4u
+rcoil coil rf 17.0
+
+* the receiver alone on the measured supply
+vsense vdd rx_vdd 0
+xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail rx_vdd 0 daywur
+.include circuits/core.sp
+.include circuits/daywur.sp
+.include build/sar/sar.sp
+
+.tran 5n 120u 0 50n
+.save v(vdd) v(cal_done) i(vsense)
+.control
+run
+let half = v(vdd)[length(v(vdd))-1]/2
+meas tran done when v(cal_done)=$&half rise=1
+let late = done gt 95u
+if late
+  echo "calibration did not end before the idle window"
+  quit 1
+end
+meas tran current avg i(vsense) from=100u to=120u
+meas tran supply avg v(vdd) from=100u to=120u
+let power_nw = current*supply*1e9
+echo "power_nw = $&power_nw"
+.endc
+.end

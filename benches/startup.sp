@@ -1,0 +1,42 @@
+bias start-up from a supply ramp, reference current within 2 percent
+.param ramp_us=10
+.param stop={ramp_us*1u+60u}
+vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsupply supply vdd 1
+vstop stop 0 {stop}
+
+* the core as loaded in the receiver, code 12
+rc4 code4 0 1k
+rc3 code3 vdd 1k
+rc2 code2 vdd 1k
+rc1 code1 0 1k
+rc0 code0 0 1k
+xcore 0 code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
+xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder
+.include circuits/core.sp
+
+* one unit mirrored out of pb into a load like the dac's
+vsense vdd unit_source 0
+xunit unit pb unit_source vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+rload unit 0 20k
+
+.tran 10n {stop} 0 100n
+.save v(vdd) v(stop) i(vsense)
+.control
+run
+let end = v(stop)[0]
+let before = end - 1u
+meas tran final find i(vsense) at=$&before
+meas tran cross when v(vdd)=1.08 rise=1
+let outside = abs(i(vsense) - final) gt 0.02*abs(final)
+let settled = vecmax(time*outside)
+let settle_us = (settled - cross)*1e6
+let early = settle_us lt 0
+if early
+  let settle_us = 0
+end
+let unit_na = final*1e9
+echo "settle_us = $&settle_us"
+echo "unit_na = $&unit_na"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Device tables, netlist generation and measurements for Daywur."""

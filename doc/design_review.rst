@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan and the
+specification followed. Neither review simulated anything. The table keeps every finding in
+this project's own words, with the fix that the design carries and the bench or run that covers
+it. Where the cover is later work, the finding also stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the tank swings about 107 mV. Plain diode-connected lv MOS near zero bias
+       pass so little current that the rectifier would need millimetre widths, whose junctions
+       load det_p far beyond its time-constant budget.
+     - serious
+     - Static threshold compensation of every ladder diode from a replica, sized from drive
+       per femtofarad.
+     - ``rectifier`` bench (x, rise, fall) at every corner, printed. Packet benches at tt.
+       Packet rows at the other corners are later work.
+   * - R2
+     - A pedestal current on det_p flows back through the compensated ladder at ff_hot, so
+       offsets of one sign end at code 0 with cal_fail.
+     - serious
+     - det_p rests at 0 V. The preamp carries the built-in offset (det_n side 2.5 times as
+       wide, about 8 steps).
+     - ``threshold`` bench prints the trip code and the offset before trim. Mismatch samples
+       and the other corners are later work.
+   * - R3
+     - E was budgeted from the tank alone. The rectifier fall and the detector's falling-edge
+       lag add to it, det is low for under 0.5 us in a gap and the margin at ff_hot drops to
+       0.2 us.
+     - serious
+     - E is budgeted as a cascade. The preamp runs at 15 nA a side. D is never below
+       1 + E + 0.3 us.
+     - Every packet bench prints W, D, the margin and det's low time per bit.
+   * - R4
+     - At 0.2 V and 1 V induced the tank and the clamp release stretch the bursts into the gap.
+     - serious
+     - The rf clamp (second review, case 3) bounds the tank, and the det_p clamp bounds det_p.
+     - ``strong_field`` make target, recorded in the datasheet. Still open, see case 3.
+   * - R5
+     - A det_p clamp sized for leakage at 0.3 V is far too weak at 1 V induced at ss_cold.
+     - serious
+     - Leakage is judged at rest (det_p under 60 mV) and strength at ss_cold. A thick-oxide
+       diode meets both.
+     - ``clamp`` bench, printed.
+   * - R6
+     - The stock flow fills the SAR with decap cells, whose leakage breaks the idle budget.
+     - serious
+     - FILL_CELLS holds fill cells only. The idle bench simulates the routed netlist.
+     - ``idle`` bench with the synthesised netlist. The routed netlist is later work.
+   * - R7
+     - Three 14 mV packets in one run at every corner take most of the CI time.
+     - serious
+     - One packet per bench. The tt packet time is recorded.
+     - Wall time of each bench printed by ``.ci/run`` and recorded in the README.
+   * - R8
+     - A carrier during the search ends at a high code with cal_fail low.
+     - minor
+     - A re-test after the search, one repeated search, then cal_fail.
+     - Icarus testbench, cases with a burst in a trial.
+   * - R9
+     - A 30 nA detector cannot swing its output stages in time.
+     - minor
+     - Merged into R3 (detector 50 nA).
+     - As R3.
+   * - R10
+     - The tank swing at ff_hot is 18% below typical, not 14%.
+     - minor
+     - Corrected in the plan.
+     - ``rectifier`` bench at ff_hot, printed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Nothing clears the register between packets, so the tail of one packet and the head of
+       the next can match a third node's ID.
+     - serious
+     - A second starved stage in the delay line times the idle gap. While det has been low for
+       about 2 D, the shift register is held reset. Packets must be spaced by more than the
+       gap time.
+     - ``decoder`` bench (two packets back to back). The model's random stream without
+       clears is later work.
+   * - 2
+     - Input hysteresis inside one DAC step makes a code in the hysteresis band keep det's
+       previous state, so the re-test at result and result + 1 fails on good chips.
+     - serious
+     - The re-test reads result - 1 (high) and result + 2 (low). The detector has no
+       designed hysteresis.
+     - Icarus testbench with a one-code hysteresis band. ``threshold`` prints the hysteresis.
+       ``calibration`` prints cal_fail, held by a row of the project's own.
+   * - 3
+     - A clamp behind the rectifier hardly loads the tank, so rf swings near 6 V at 1 V
+       induced, and det_p falls from the clamp level too slowly for the gap.
+     - serious
+     - Antiparallel thick-oxide diodes from rf to vss hold rf near 1 V. The fall after a
+       strong burst is still too long.
+     - ``strong_field`` run. Open and listed in ``signoff/pending``.
+   * - 4
+     - An unregistered match can pulse wake on the last shift of another node's packet.
+     - serious
+     - The match is registered in a flip-flop clocked by a delayed copy of det's falling
+       edge.
+     - ``wake_0100`` bench (peak of wake over the whole run) and the ``decoder`` bench.

@@ -1,0 +1,148 @@
+`timescale 1ns/1ps
+
+module sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       det,
+    output logic [4:0] code,
+    output logic       dec_rst_n,
+    output logic       cal_done,
+    output logic       cal_fail
+);
+
+    localparam logic [2:0] SETTLE = 3'd0;
+    localparam logic [2:0] SEARCH = 3'd1;
+    localparam logic [2:0] CHECK_LOW = 3'd2;
+    localparam logic [2:0] CHECK_HIGH = 3'd3;
+    localparam logic [2:0] TRIM = 3'd4;
+    localparam logic [2:0] ARM = 3'd5;
+    localparam logic [2:0] DONE = 3'd6;
+
+    // The reset synchroniser takes two of the 24 settling clocks, so the
+    // first search trial starts on the 24th clock edge after rst_n rises.
+    localparam logic [4:0] SETTLE_LAST = 5'd21;
+    localparam logic [4:0] TRIAL_LAST = 5'd3;
+
+    logic [1:0] reset_sync;
+    logic       run_n;
+    logic [1:0] det_sync;
+    logic       det_seen;
+
+    logic [2:0] state;
+    logic [4:0] timer;
+    logic [2:0] trial;
+    logic [4:0] result;
+    logic       low_ok;
+    logic       retried;
+    logic       retest_failed;
+
+    logic [4:0] kept;
+    logic [4:0] next_bit;
+    logic [5:0] trimmed;
+    logic [4:0] above;
+
+    // reset released on the clock
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign run_n = reset_sync[1];
+
+    // det is asynchronous and can sit mid-rail at the trip code
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) det_sync <= 2'b00;
+        else        det_sync <= {det_sync[0], det};
+
+    assign det_seen = det_sync[1];
+
+    // trial arithmetic
+    assign kept = det_seen ? code : result;
+    assign next_bit = 5'b01000 >> trial;
+    assign above = (result > 5'd29) ? 5'd31 : result + 5'd2;
+    assign trimmed = {1'b0, result} + 6'd5;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            state <= SETTLE;
+            timer <= 5'd0;
+            trial <= 3'd0;
+            result <= 5'd0;
+            low_ok <= 1'b0;
+            retried <= 1'b0;
+            retest_failed <= 1'b0;
+            code <= 5'd0;
+            dec_rst_n <= 1'b0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE:
+                    if (timer != SETTLE_LAST) timer <= timer + 5'd1;
+                    else begin
+                        state <= SEARCH;
+                        timer <= 5'd0;
+                        trial <= 3'd0;
+                        result <= 5'd0;
+                        code <= 5'b10000;
+                    end
+
+                SEARCH:
+                    if (timer != TRIAL_LAST) timer <= timer + 5'd1;
+                    else begin
+                        timer <= 5'd0;
+                        result <= kept;
+                        if (trial == 3'd4) begin
+                            state <= CHECK_LOW;
+                            code <= (kept == 5'd0) ? 5'd0 : kept - 5'd1;
+                        end else begin
+                            trial <= trial + 3'd1;
+                            code <= kept | next_bit;
+                        end
+                    end
+
+                // det must read high one code below the result
+                CHECK_LOW:
+                    if (timer != TRIAL_LAST) timer <= timer + 5'd1;
+                    else begin
+                        state <= CHECK_HIGH;
+                        timer <= 5'd0;
+                        low_ok <= det_seen;
+                        code <= above;
+                    end
+
+                // det must read low two codes above, clear of the hysteresis band
+                CHECK_HIGH:
+                    if (timer != TRIAL_LAST) timer <= timer + 5'd1;
+                    else begin
+                        timer <= 5'd0;
+                        if ((low_ok && !det_seen) || retried) begin
+                            state <= TRIM;
+                            retest_failed <= !(low_ok && !det_seen);
+                        end else begin
+                            state <= SEARCH;
+                            retried <= 1'b1;
+                            trial <= 3'd0;
+                            result <= 5'd0;
+                            code <= 5'b10000;
+                        end
+                    end
+
+                TRIM: begin
+                    state <= ARM;
+                    code <= (trimmed > 6'd31) ? 5'd31 : trimmed[4:0];
+                    cal_fail <= retest_failed || result == 5'd0 || trimmed > 6'd31;
+                end
+
+                ARM:
+                    if (!dec_rst_n) dec_rst_n <= 1'b1;
+                    else begin
+                        state <= DONE;
+                        cal_done <= 1'b1;
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,44 @@
+import os
+
+import pytest
+
+from daywur.walltime import WalltimeError, run_times
+
+
+def make_run(root, bench, corner, start, end):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    deck.write_text("* deck\n")
+    log.write_text("log\n")
+    os.utime(deck, (start, start))
+    os.utime(log, (end, end))
+
+
+def test_known_times_slowest_first(tmp_path):
+    make_run(tmp_path, "noise", "tt", 1000.0, 1012.5)
+    make_run(tmp_path, "wake_0110", "tt", 1000.0, 1300.0)
+    make_run(tmp_path, "wake_0110", "ss_cold", 2000.0, 2150.0)
+    rows = run_times(tmp_path)
+    assert rows == [("wake_0110", "tt", 300.0), ("wake_0110", "ss_cold", 150.0), ("noise", "tt", 12.5)]
+
+
+def test_missing_log_fails(tmp_path):
+    make_run(tmp_path, "dac", "tt", 1000.0, 1001.0)
+    (tmp_path / "spec" / "dac" / "tt" / "run.log").unlink()
+    with pytest.raises(WalltimeError):
+        run_times(tmp_path)
+
+
+def test_log_older_than_deck_fails(tmp_path):
+    make_run(tmp_path, "dac", "tt", 1000.0, 900.0)
+    with pytest.raises(WalltimeError):
+        run_times(tmp_path)
+
+
+def test_empty_or_missing_folder_fails(tmp_path):
+    with pytest.raises(WalltimeError):
+        run_times(tmp_path)
+    with pytest.raises(WalltimeError):
+        run_times(tmp_path / "absent")
