@@ -22,7 +22,7 @@ build/tables/.done: daywur/tables.py
 	$(PYTHON) -m daywur.tables --out build/tables
 	touch $@
 
-sar: $(SAR)/sar.sp $(SAR)/sar.vvp
+sar: $(SAR)/sar.sp $(SAR)/sar_gates.sp $(SAR)/sar.vvp
 
 $(SAR)/sar_syn.json: rtl/sar.sv flow/sar_synth.tcl
 	mkdir -p $(SAR)
@@ -30,6 +30,10 @@ $(SAR)/sar_syn.json: rtl/sar.sv flow/sar_synth.tcl
 
 $(SAR)/sar.sp: $(SAR)/sar_syn.json daywur/gatenet.py
 	$(PYTHON) -m daywur.gatenet $< $@
+
+# the same netlist under another name, to sit beside the d_cosim wrapper
+$(SAR)/sar_gates.sp: $(SAR)/sar_syn.json daywur/gatenet.py
+	$(PYTHON) -m daywur.gatenet $< $@ --name sar_gates
 
 $(SAR)/sar.vvp: rtl/sar.sv
 	mkdir -p $(SAR)

@@ -1,4 +1,4 @@
-calibration time from a 10 us supply ramp, bias from zero, gate-level sar on transistors
+calibration time from a 10 us supply ramp, bias from zero, sar through its rtl
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
@@ -20,7 +20,7 @@ rcoil coil rf 17.0
 xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .include circuits/core.sp
 .include circuits/daywur.sp
-.include build/sar/sar.sp
+.include benches/sar_cosim.sp
 
 .tran 5n 110u 0 50n
 .save v(vdd) v(cal_done) v(cal_fail)

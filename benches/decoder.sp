@@ -53,7 +53,7 @@ xdecoder det dly gap id3 id2 id1 id0 clear dec_rst_n wake vdd 0 decoder
 
 .control
 save vdd det dly gap wake
-tran 20n 219u 0 2n
+tran 20n 219u 0 1n
 meas tran supply find v(vdd) at=100n
 let half = supply/2
 

@@ -1,21 +1,24 @@
 delay line from det to dly and gap, loaded by the decoder
 
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
 
-* det from a cell inverter, driven through 1 kohm
+* det_p stepped through a source resistance like the bleed resistor, the detector at code 13
 * bursts of 4 us, 4 us after a 1 us gap, then 10 us low and a 1 us burst
-vsource source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 5u 0 5.005u {vdd} 6u {vdd} 6.005u 0 10u 0 10.005u {vdd}
-+ 20u {vdd} 20.005u 0 21u 0 21.005u {vdd})
-rsource source det_in 1k
-xdriver det det_in vdd 0 sg13g2_inv_1
-
-xline det pb dly gap vdd 0 delay_line
+vsource source 0 pwl(0 0 1u 0 1.05u 0.05 5u 0.05 5.05u 0 6u 0 6.05u 0.05 10u 0.05 10.05u 0
++ 20u 0 20.05u 0.05 21u 0.05 21.05u 0)
+rsource source det_p 600k
+rc4 code4 0 1k
+rc3 code3 vdd 1k
+rc2 code2 vdd 1k
+rc1 code1 0 1k
+rc0 code0 vdd 1k
+xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
 xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
+.include circuits/core.sp
 
 .control
 save vdd det dly gap xdecoder.shift_clock
-tran 20n 22u 0 2n
+tran 1n 22u 0 1n
 meas tran supply find v(vdd) at=100n
 let half = supply/2
 

@@ -2,13 +2,14 @@ sar probe, one calibration against a det pulse train
 
 vdd vdd 0 {vdd}
 
-* The gate netlist stopped with a timestep too small at random clock edges
-* under KLU, so this deck uses the sparse solver.
+* The gate netlist stopped with a timestep too small near clock edges unless
+* the clock came from a kit buffer and the sparse solver replaced KLU.
 .option sparse
 
 * clock and reset through a source resistance
 vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
-rclk clk_source clk 1k
+rclk clk_source clk_pad 1k
+xclk clk clk_pad vdd 0 sg13g2_buf_2
 xwclk clk 0 cparasitic c=20f
 vrst rst_source 0 pwl(0 0 1u 0 1.1u {vdd})
 rrst rst_source rst_n 1k
@@ -45,10 +46,10 @@ meas tran level_fail find v(cal_fail) at=59u
 let half = supply / 2
 let code = 16*(level4 gt half) + 8*(level3 gt half) + 4*(level2 gt half) + 2*(level1 gt half) + (level0 gt half)
 let done_us = done_at * 1e6
-let arm_lead_us = (done_at - armed_at) * 1e6
+let arm_to_done_us = (done_at - armed_at) * 1e6
 let fail = level_fail gt half
 echo "done_us = $&done_us"
-echo "arm_lead_us = $&arm_lead_us"
+echo "arm_to_done_us = $&arm_to_done_us"
 echo "code = $&code"
 echo "cal_fail = $&fail"
 .endc

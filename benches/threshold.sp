@@ -1,4 +1,4 @@
-threshold above the rectifier rest level after calibration, gate-level sar on transistors
+threshold above the rectifier rest level after calibration, sar through its rtl
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
@@ -14,14 +14,14 @@ xrect rf det_p pb vdd 0 rectifier
 xclamp det_p 0 clamp
 
 * after calibration, a slow triangle lifts det_p through 2 Mohm
-vprobe probe 0 pwl(0 0 100u 0 140u 0.2 180u 0)
+vprobe probe 0 pwl(0 0 100u 0 140u 0.1 180u 0)
 rprobe probe det_p 2meg
 
 xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
 xdec det dly gap 0 vdd vdd 0 0 dec_rst_n wake vdd 0 decoder
 xsar clk rst_n det code4 code3 code2 code1 code0 dec_rst_n cal_done cal_fail vdd 0 sar
 .include circuits/core.sp
-.include build/sar/sar.sp
+.include benches/sar_cosim.sp
 
 .tran 5n 180u 0 50n
 .save v(vdd) v(cal_done) v(cal_fail) v(det) v(det_p) v(xcore.det_n)

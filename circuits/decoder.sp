@@ -2,7 +2,7 @@
 
 * clock and resets
 * gap clears the register between packets, which must therefore be at least 6.5 us apart (gap sets after 6.0 us of det low at ss_cold)
-xclock shift_clock det vdd vss sg13g2_inv_1
+xclock shift_clock det vdd vss sg13g2_inv_1 $ drive 1 throughout, loads are a few gates and leakage is what counts
 xwake_reset wake_reset_b clear dec_rst_n vdd vss sg13g2_nor2b_1
 xshift_reset shift_reset_b gap wake_reset_b vdd vss sg13g2_nor2b_1
 xwc shift_clock vss cparasitic c=6f

@@ -99,8 +99,9 @@ def net_nodes(module, nodes):
     return nodes
 
 
-def convert(netlist, cell_ports, source="netlist"):
+def convert(netlist, cell_ports, source="netlist", subckt=None):
     name, module = top_module(netlist)
+    name = subckt or name
     order, nodes = port_nodes(module)
     nodes = net_nodes(module, nodes)
     cells = module.get("cells")
@@ -153,6 +154,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="Yosys JSON netlist")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--cells", help="kit cell SPICE netlist (default from PDK_ROOT)")
+    parser.add_argument("--name", help="name of the subcircuit (default: the top module's)")
     args = parser.parse_args(argv)
 
     try:
@@ -161,7 +163,7 @@ def main(argv=None):
         except (OSError, ValueError) as error:
             raise GatenetError(f"can't read {args.netlist}: {error}") from None
         cell_ports = read_cell_ports(args.cells or kit_spice_path())
-        text = convert(netlist, cell_ports, source=Path(args.netlist).name)
+        text = convert(netlist, cell_ports, source=Path(args.netlist).name, subckt=args.name)
     except GatenetError as error:
         print(f"gatenet: {error}", file=sys.stderr)
         return 1

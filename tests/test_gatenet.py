@@ -101,3 +101,11 @@ def test_cell_file_without_subcircuits(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(gatenet.GatenetError):
         gatenet.read_cell_ports(empty)
+
+
+def test_subcircuit_can_be_renamed(tmp_path):
+    from daywur.gatenet import main
+    out = tmp_path / "renamed.sp"
+    source = Path(__file__).parent / "cases" / "gatenet_small.json"
+    assert main([str(source), str(out), "--name", "sar_gates"]) == 0
+    assert "\n.subckt sar_gates " in out.read_text()

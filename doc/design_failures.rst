@@ -1,0 +1,83 @@
+Design failure notes
+====================
+
+Each note gives what failed, the cause and the fix, or says that the failure is still open.
+
+Detector slower on its falling edge
+-----------------------------------
+
+The first detector had 4 um by 1 um input devices, 2 um long loads and a cross pair at half the
+load strength. Driven through 100 kohm from 0 to 40 mV against det_n at 39 mV, det rose 540 ns
+and fell 860 ns after det_p crossed the threshold. The gate and drain capacitance on the preamp
+nodes and on the output node slewed on 7 to 15 nA. The input devices were cut to 2 um by 0.5 um,
+the loads to 0.5 um wide, and the first inverter to minimum size. The lags became 225 ns and
+490 ns (tt, hand-run step bench). The falling edge stays slower because the overdrive at rest is
+the trimmed threshold alone, while a burst overdrives the detector by the whole det_p swing.
+
+Detector output resting mid-rail
+--------------------------------
+
+With 1 um long mirror devices in the output stage, the output node rested at 0.3 to 0.4 V instead
+of near 0 V, because drain-induced barrier lowering lifted the mirror's output current above its
+reference. The first inverter then drew up to 350 nA. The mirror was lengthened to 4 um and the
+preamp was given a half-strength cross pair, after which the node rests at 27 mV and the detector
+draws 41 nA at rest.
+
+Unit current doubles at ff_hot
+------------------------------
+
+Long lv NMOS devices have a very low threshold: a 2 um by 4 um device passes 10 nA at a gate
+voltage of 46 mV at ff_hot. The bias's diode-connected device then ran with less than four thermal
+voltages across it, and the unit current rose from 3.4 nA at tt to 6.6 nA at ff_hot, where a
+current proportional to T/R would rise 1.27 times. Narrower, longer devices (0.5 um by 8 um)
+lifted the gate voltage but left the unit current at 6.5 nA. This is still open. It moves the DAC
+step to 3.7 to 4.2 mV at ff_hot and cuts the delay line's delay to 1.19 us there.
+
+Rectifier output too low, weakest at ff_hot
+-------------------------------------------
+
+With 200 fF pump capacitors det_p settled near 14 mV at 20 mV induced, because the pump
+capacitance and not the diodes limits the output. The capacitors were enlarged and graded, the
+first stage largest. ff_hot then gave half the det_p of ss_cold, which was evened out by widening
+the diodes from 4 um to 12 um with the replica at 1/80 of a ladder diode.
+
+Thin-oxide clamps
+-----------------
+
+A stack of two lv diodes at det_p leaked 4 nA at 60 mV at ff_hot yet passed only 0.4 uA at 0.7 V
+at ss_cold, and an lv stack on rf drew about 1.5 uA at 120 mV at ff_hot, which lowers the tank's
+Q at 20 mV. Both clamps are single thick-oxide diodes, which meet the leakage and strength
+figures of the plan.
+
+Delay line compensated in temperature
+-------------------------------------
+
+A 150 um long triode PMOS was tried as both the gate switch and a degeneration of the starving
+mirror. Its DC tracking was good, but its channel charge swamped the 15 fF ramp, D grew to 4 us
+and dly pulsed when det fell. The delay line went back to a minimum switch on the source side.
+
+Bias disturbed by switch edges
+------------------------------
+
+Switch edges in the delay line kicked the nA bias loop and stopped ngspice at ss_cold. The delay
+line's mirror gates sit behind a local filter (1 Mohm of rhigh and 0.6 pF of cap_cmim to vdd), and
+its pb input is decoupled to vdd.
+
+Comparisons read as redirections
+--------------------------------
+
+In an ngspice control block, ``>`` and ``<`` inside ``let`` and ``if`` redirect output to a file,
+so a comparison silently became zero and one bench wrote a file named after its operand. Every
+bench uses ``gt`` and ``lt``.
+
+Gate-level SAR stops ngspice
+----------------------------
+
+The SAR's gate netlist on the kit's cell subcircuits stops ngspice with "timestep too small" just
+after a clock edge, at 1 to 34 us into the run, on the clock net or an inner node. The netlist has
+one driver on every net and no combinational loop, and a small chain of the same flip-flops runs
+cleanly. Gear of order one and two, trapezoidal integration, the sparse and KLU solvers, itl4 up to
+200, rshunt, gmin, looser reltol and abstol, slower clock edges and a buffered clock were tried,
+and none ran the calibration to its end. The cause is not found yet. The calibration and idle
+benches therefore run the SAR's RTL through d_cosim behind kit buffers. The idle bench also
+carries the gate netlist, held in reset with the clock low, so that its leakage is counted.
