@@ -2,6 +2,7 @@ idle power after calibration, clock stopped by the host, no carrier
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
+xpin_reset rst_n 0 cparasitic c=10f
 
 * host clock, stopped by the host once cal_done is high
 vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)

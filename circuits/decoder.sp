@@ -35,4 +35,24 @@ xlate1 wake_clock_1 shift_clock vdd vss sg13g2_dlygate4sd3_1
 xlate2 wake_clock_2 wake_clock_1 vdd vss sg13g2_dlygate4sd3_1
 xlate3 wake_clock wake_clock_2 vdd vss sg13g2_dlygate4sd3_1
 xwake wake wake_n wake_clock match wake_reset_b vdd vss sg13g2_dfrbp_1
+* estimated wire loads
+xwbit0 bit0 vss cparasitic c=2f
+xwbit1 bit1 vss cparasitic c=2f
+xwbit2 bit2 vss cparasitic c=2f
+xwbit3 bit3 vss cparasitic c=2f
+xwbit4 bit4 vss cparasitic c=2f
+xwbit5 bit5 vss cparasitic c=2f
+xwbit6 bit6 vss cparasitic c=2f
+xwbit7 bit7 vss cparasitic c=2f
+xwheader_n header_n vss cparasitic c=2f
+xwsame3 same3 vss cparasitic c=2f
+xwsame2 same2 vss cparasitic c=2f
+xwsame1 same1 vss cparasitic c=2f
+xwsame0 same0 vss cparasitic c=2f
+xwidentity_n identity_n vss cparasitic c=2f
+xwmatch match vss cparasitic c=2f
+xwwake_clock_1 wake_clock_1 vss cparasitic c=2f
+xwwake_clock_2 wake_clock_2 vss cparasitic c=2f
+xwwake_clock wake_clock vss cparasitic c=2f
+xwwake_reset_b wake_reset_b vss cparasitic c=2f
 .ends decoder

@@ -99,7 +99,7 @@ def net_nodes(module, nodes):
     return nodes
 
 
-def convert(netlist, cell_ports, source="netlist", subckt=None):
+def convert(netlist, cell_ports, source="netlist", subckt=None, wire_ff=2.0):
     name, module = top_module(netlist)
     name = subckt or name
     order, nodes = port_nodes(module)
@@ -145,6 +145,12 @@ def convert(netlist, cell_ports, source="netlist", subckt=None):
                 raise GatenetError(f"pin {pin} of cell {cell_name} is tied to constant {bit!r}, use a tie cell")
             words.append(nodes.setdefault(bit, f"n{bit}"))
         lines.append(f"x{count} {' '.join(words)} {kind}")
+    if wire_ff > 0:
+        lines += ["", f"* estimated wire loads, {wire_ff:g} fF a net"]
+        wired = sorted({word for line in lines[4:] if line.startswith("x") for word in line.split()[1:-1]}
+                       - {"vdd", "vss"} - {node for node in nodes.values() if node.startswith("nc")})
+        for index, node in enumerate(n for n in wired if not n.startswith("nc")):
+            lines.append(f"xwire{index} {node} vss cparasitic c={wire_ff:g}f")
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -155,6 +161,7 @@ def main(argv=None):
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--cells", help="kit cell SPICE netlist (default from PDK_ROOT)")
     parser.add_argument("--name", help="name of the subcircuit (default: the top module's)")
+    parser.add_argument("--wire-ff", type=float, default=2.0, help="estimated wire load on every net, in fF")
     args = parser.parse_args(argv)
 
     try:
@@ -163,7 +170,7 @@ def main(argv=None):
         except (OSError, ValueError) as error:
             raise GatenetError(f"can't read {args.netlist}: {error}") from None
         cell_ports = read_cell_ports(args.cells or kit_spice_path())
-        text = convert(netlist, cell_ports, source=Path(args.netlist).name, subckt=args.name)
+        text = convert(netlist, cell_ports, source=Path(args.netlist).name, subckt=args.name, wire_ff=args.wire_ff)
     except GatenetError as error:
         print(f"gatenet: {error}", file=sys.stderr)
         return 1
