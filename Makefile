@@ -50,11 +50,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@$(PYTHON) -m daywur.walltime build/signoff
+	  signoff run $$config || status=1; \
+	done; \
+	$(PYTHON) -m daywur.walltime build/signoff/daywur || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

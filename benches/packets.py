@@ -89,7 +89,7 @@ def deck(name, node_id, millivolts):
         ".include circuits/daywur.sp",
         ".include benches/sar_cosim.sp",
         "",
-        f".tran 2n {stop:.3f}u 0 4n",
+        f".tran 20n {stop:.3f}u 0 100n",
         ".save v(wake) v(cal_done) v(cal_fail) v(xrx.det) v(xrx.dly) v(xrx.det_p) v(rf)",
         ".save v(xrx.code4) v(xrx.code3) v(xrx.code2) v(xrx.code1) v(xrx.code0) v(vdd)",
         ".control",
@@ -122,7 +122,6 @@ def deck(name, node_id, millivolts):
         "let delay = vector(8)",
         "let low = vector(7)",
         "let decoded = 0",
-        "let bits = vector(8)",
     ]
     for k, (start, length) in enumerate(schedule):
         lines += [
@@ -139,7 +138,7 @@ def deck(name, node_id, millivolts):
             f"let sample = fall{k} - 2n",
             f"meas tran held{k} find v(xrx.dly) at=$&sample",
             f"let decoded = decoded*2 + (held{k} gt half)",
-            f"let bits[{k}] = held{k} gt half",
+            f"let bit{k} = held{k} gt half",
         ]
         if k:
             lines.append(f"let low[{k - 1}] = (rise{k} - fall{k - 1})*1e6")
@@ -190,7 +189,7 @@ def deck(name, node_id, millivolts):
         lines.append("let wake = peak")
     lines += [
         "echo \"decoded = $&decoded\"",
-        "echo \"received $&bits[0] $&bits[1] $&bits[2] $&bits[3] $&bits[4] $&bits[5] $&bits[6] $&bits[7]\"",
+        "echo \"received $&bit0 $&bit1 $&bit2 $&bit3 $&bit4 $&bit5 $&bit6 $&bit7\"",
         "echo \"wake_final = $&final\"",
         "echo \"wake = $&wake\"",
         ".endc",
@@ -218,7 +217,8 @@ def decoder_deck():
                       f"{time + length:.3f}u 0", f"{time + length + 0.005:.3f}u {{vdd}}"]
             time += length + GAP_US
         time += DECODER_SPACING_US - GAP_US
-    stop = time
+    # the joined bits match after the third bit of the last packet, the run ends soon after
+    stop = starts[-1] + 11.0
     first_end = starts[1] - DECODER_SPACING_US + GAP_US
     clear_at = first_end + 2.0
     wrapped = []
@@ -264,7 +264,7 @@ def decoder_deck():
         "",
         ".control",
         "save vdd det dly gap wake",
-        f"tran 20n {stop:.3f}u 0 4n",
+        f"tran 20n {stop:.3f}u 0 100n",
         "meas tran supply find v(vdd) at=100n",
         "let half = supply/2",
         f"meas tran level_match find v(wake) at={clear_at - 0.5:.3f}u",

@@ -1,7 +1,8 @@
 * weak-inversion beta multiplier over rppd, I_u = 3.4 nA on each unit pmos (w=1u l=4u) gated by pb
 .subckt bias vdd vss pb nb
 
-* nmos pair, K = 4 gives dV = n Vt ln 4 = 52 mV across the resistor
+* nmos pair, K = 4 gives 52 mV across the resistor at tt. Long lv nmos have a very low threshold
+* (0.12 V of gate voltage at 7.5 nA/um and l=2u), so 0.5u/8u keeps the diode's drain above 4 Vt.
 xn1 nb nb vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xn2a pb nb rs vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xn2b pb nb rs vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u

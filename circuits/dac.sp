@@ -1,4 +1,7 @@
 * 5-bit binary current dac into rhigh on det_n, step I_u R_ref
+* every unit is the bias unit (1u/4u, 3.4 nA at tt, gm/ID 31 /V) and its own instance, so the
+* binary groups mismatch as separate devices. The nmos switches see det_n under 0.13 V, so they
+* need no level shift.
 .subckt dac code4 code3 code2 code1 code0 pb det_n vdd vss
 
 * bit 0, 1 unit
@@ -47,7 +50,7 @@ xu4_14 s4 pb vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu4_15 s4 pb vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4 s4 code4 det_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference resistor, 3.0 mV a step at typical
+* reference resistor, 0.87 Mohm for 3.0 mV a step at typical, rhigh so the step follows rhigh over rppd
 xr det_n vss vss rhigh w=0.5u l=270u
 xw1 det_n vss cparasitic c=5f
 .ends dac
