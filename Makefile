@@ -9,7 +9,7 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110 decoder
 
-.PHONY: all build tables sar decks check test signoff pending strong-field corners clean
+.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners clean
 
 all: build
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
@@ -63,6 +63,13 @@ pending:
 	@cat signoff/pending
 
 # recorded runs, outside CI
+blocks: build
+	@for corner in tt ss_cold ff_hot; do \
+	  for bench in rectifier clamp decoder; do \
+	    signoff sim signoff/daywur.toml $$bench --corner $$corner; \
+	  done; \
+	done
+
 strong-field: build
 	signoff sim signoff/daywur.toml strong_field --corner tt
 	signoff sim signoff/daywur.toml strong_field --corner ss_cold

@@ -31,6 +31,8 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail rx_vdd 0 daywur
 xleak 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail rx_vdd 0 sar_gates
 .include build/sar/sar_gates.sp
 
+* the decoder is held in reset and the sar runs through d_cosim, so the looser tolerance is safe here
+.option reltol=1e-4
 .tran 5n 120u 0 50n
 .save v(vdd) v(cal_done) i(vsense)
 .control

@@ -25,6 +25,14 @@ BENCHES = {
 }
 
 
+def pin_lines(pins):
+    """Host pins tied through 1 kohm, with the pin's own load."""
+    lines = []
+    for pin, level in pins.items():
+        lines += [f"r{pin} {pin} {level} 1k", f"xpin_{pin} {pin} 0 cparasitic c=10f"]
+    return lines
+
+
 def bursts(bits):
     """Start and length of every burst in us, measured at half amplitude."""
     start = PACKET_START_US
@@ -68,11 +76,7 @@ def deck(name, node_id, millivolts):
         "xhost clk clock_b cal_done vdd 0 sg13g2_nor2_1",
         "",
         "* id pins and clear",
-    ]
-    for pin, level in pins.items():
-        lines.append(f"r{pin} {pin} {level} 1k")
-        lines.append(f"xpin_{pin} {pin} 0 cparasitic c=10f")
-    lines += [
+        *pin_lines(pins),
         "rclear clear 0 1k",
         "xpin_clear clear 0 cparasitic c=10f",
         "",
@@ -245,11 +249,7 @@ def decoder_deck():
         "xdriver det det_in vdd 0 sg13g2_inv_1",
         "",
         "* host pins through 1 kohm",
-    ]
-    for pin, level_name in pins.items():
-        lines.append(f"r{pin} {pin} {level_name} 1k")
-        lines.append(f"xpin_{pin} {pin} 0 cparasitic c=10f")
-    lines += [
+        *pin_lines(pins),
         "vreset reset_source 0 pwl(0 0 1u 0 1.01u {vdd})",
         "rreset reset_source reset_in 1k",
         "xpin_reset reset_in 0 cparasitic c=10f",

@@ -27,7 +27,8 @@ run
 let end = v(stop)[0]
 let before = end - 1u
 meas tran final find i(vsense) at=$&before
-meas tran cross when v(vdd)=1.08 rise=1
+* the lowest supply corner is 1.08 V itself, so the crossing is taken a hair below it
+meas tran cross when v(vdd)=1.0799 rise=1
 let outside = abs(i(vsense) - final) gt 0.02*abs(final)
 let settled = vecmax(time*outside)
 let settle_us = (settled - cross)*1e6

@@ -81,3 +81,47 @@ cleanly. Gear of order one and two, trapezoidal integration, the sparse and KLU 
 and none ran the calibration to its end. The cause is not found yet. The calibration and idle
 benches therefore run the SAR's RTL through d_cosim behind kit buffers. The idle bench also
 carries the gate netlist, held in reset with the clock low, so that its leakage is counted.
+
+Flip-flop slave changes while its clock is low
+----------------------------------------------
+
+In the decoder bench at reltol 1e-4 and a 4 ns step limit, bit0 of the shift register changed
+while det was high and its clock low, when dly rose, so packet 10010100 was read as 10110100.
+The same deck at reltol 1e-5 read every bit right, with step limits of 4 ns, 20 ns and 100 ns,
+and so did reltol 1e-4 with a 2 ns limit. The latch is simply integrated too coarsely. Every bench
+runs at reltol 1e-5, which makes a packet bench take about 18 minutes at tt instead of 9.
+
+No packet decoded at ss_cold
+----------------------------
+
+In the CI run, every packet bench at ss_cold calibrated (trip code 8, cal_fail low) but det never
+rose during the packet, so nothing was decoded. The threshold bench at ss_cold put the trimmed
+threshold 12.9 mV above rest, and the rectifier bench gave 47 mV of steady det_p there with a
+stand-in load, so the cause lies between the two and is not found yet. This is open and keeps
+wake_0110 on the pending list.
+
+Packet misread at ff_hot
+------------------------
+
+At ff_hot the packet 1001 1110 was received as 1001 1010 in the CI run, while 1001 0110 and
+1001 0111 were received right. wake stayed low, so the row holds, but the decode is wrong. The
+delay line's delay is 1.19 us at ff_hot, well inside a 4 us burst, so the cause is not the delay.
+It is open and goes with the corner work.
+
+Threshold probe ramp too low
+----------------------------
+
+The threshold bench lifts det_p after calibration with a slow triangle through 2 Mohm. The
+triangle's height was halved to slow the ramp, after which det_p rose only about 13 mV above
+rest, so in the CI run of commit e175d45 no trip was found at tt, at ff_hot or in 13 of the 20
+mismatch samples. With the earlier height the bench gave 15.1 mV at tt and 10.4 to 16.5 mV in 19
+samples. The bench is left as the CI ran it, so that the pending rows match, and its ramp is to be
+raised back with the corner work.
+
+Idle bench past its time limit
+------------------------------
+
+At reltol 1e-5 the idle bench, which carries the SAR's gate netlist beside the receiver, did not
+finish in 20 minutes in the CI run of commit e175d45. It runs at reltol 1e-4 now, which is safe
+there because the decoder is held in reset and the SAR runs through d_cosim, and its limit is
+60 minutes.

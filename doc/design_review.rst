@@ -25,16 +25,16 @@ First review
      - serious
      - Static threshold compensation of every ladder diode from a replica, sized from drive
        per femtofarad.
-     - ``rectifier`` bench (x, rise, fall) at every corner, printed. Packet benches at tt.
-       Packet rows at the other corners are later work.
+     - ``rectifier`` bench (x, rise, fall), printed by ``make blocks``. Packet benches at
+       every corner in CI.
    * - R2
      - A pedestal current on det_p flows back through the compensated ladder at ff_hot, so
        offsets of one sign end at code 0 with cal_fail.
      - serious
      - det_p rests at 0 V. The preamp carries the built-in offset (det_n side 2.5 times as
        wide, about 8 steps).
-     - ``threshold`` bench prints the trip code and the offset before trim. Mismatch samples
-       and the other corners are later work.
+     - ``threshold`` bench prints the trip code and the offset before trim, at every corner
+       and over 20 mismatch samples at tt.
    * - R3
      - E was budgeted from the tank alone. The rectifier fall and the detector's falling-edge
        lag add to it, det is low for under 0.5 us in a gap and the margin at ff_hot drops to
@@ -53,7 +53,7 @@ First review
      - serious
      - Leakage is judged at rest (det_p under 60 mV) and strength at ss_cold. A thick-oxide
        diode meets both.
-     - ``clamp`` bench, printed.
+     - ``clamp`` bench, printed by ``make blocks``.
    * - R6
      - The stock flow fills the SAR with decap cells, whose leakage breaks the idle budget.
      - serious
@@ -78,7 +78,7 @@ First review
      - The tank swing at ff_hot is 18% below typical, not 14%.
      - minor
      - Corrected in the plan.
-     - ``rectifier`` bench at ff_hot, printed.
+     - ``rectifier`` bench at ff_hot, printed by ``make blocks``.
 
 Second review
 -------------
@@ -99,8 +99,9 @@ Second review
      - A second starved stage in the delay line times the idle gap. While det has been low for
        about 2 D, the shift register is held reset. Packets must be spaced by more than the
        gap time.
-     - ``decoder`` bench (two packets back to back). The model's random stream without
-       clears is later work.
+     - ``decoder`` bench: a matching packet, clear, then two packets 7 us apart whose joined bits
+       match. At tt wake rose on the first and stayed low on the pair. The model's random
+       stream without clears is later work.
    * - 2
      - Input hysteresis inside one DAC step makes a code in the hysteresis band keep det's
        previous state, so the re-test at result and result + 1 fails on good chips.

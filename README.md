@@ -17,11 +17,49 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout), simulated in ngspice by `signoff sim signoff/daywur.toml BENCH --corner tt`. The core is not drawn yet, so no figure comes from an extracted layout. The model is not built yet, so none comes from the model.
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout), simulated in ngspice by `signoff run signoff/daywur.toml` in the CI run of commit e175d45 on a clean clone. The core is not drawn yet, so no figure comes from an extracted layout, although several rows of the specification ask for one. The model is not built yet, so none comes from the model. The table sums up what that run's `signoff run` printed for each row.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| wake_0110_tt | wake at least 1 | 1, received 10010110 | tt | met |
+| wake_0111_tt | wake at most 0 | 0, received 10010111 | tt | met |
+| wake_1110_tt | wake at most 0 | 0, received 10011110 | tt | met |
+| wake_0100_tt (the project's own) | wake at most 0 | 0, received 10010100 | tt | met |
+| wake_0110 | wake at least 1 | 0 at ss_cold, 1 at tt and ff_hot | every corner | not met, pending |
+| wake_0111 | wake at most 0 | 0 at tt and ff_hot, no value at ss_cold (det never rises) | every corner | not measured, pending |
+| wake_1110 | wake at most 0 | 0 at tt and ff_hot (ff_hot misreads one bit), no value at ss_cold | every corner | not measured, pending |
+| idle_power | at most 500 nW | IDLE_FIGURE | tt | IDLE_STATUS |
+| noise | at most 1000 uV rms | 687 (ff_hot), 543 (tt), 489 (ss_cold) | every corner | met |
+| threshold | 5 to 27 mV | 12.9 at ss_cold, no trip measured at tt and ff_hot | every corner | not measured, pending |
+| threshold_mismatch | 5 to 27 mV | no trip measured in most of the 20 samples | tt, 20 samples | not measured, pending |
+| dac_step_min | at least 2 mV | 2.48 (ss_cold), 2.55 (tt), 3.47 (ff_hot) | every corner | met |
+| dac_step_max | at most 4.8 mV | 3.98 (ff_hot), 3.39 (tt), 3.58 (ss_cold) | every corner | met |
+| delay | 1.6 to 3.0 us | 1.19 (ff_hot), 2.25 (tt), 2.92 (ss_cold) | every corner | not met, pending |
+| calibration_time | at most 100 us | 55.3 to 55.5 | every corner | met |
+| calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner | met |
+| bias_startup | at most 20 us | 20.7 (tt, 10 us ramp), 87 (ff_hot, 1 ms ramp) | every corner, both ramps | not met, pending |
+| model_width | at most 10% | no model yet | every corner | pending |
+| decode_14mv_0110 (stretch) | wake at least 1 | 1 at tt, 0 at ff_hot, no value at ss_cold | every corner | printed |
+| decode_14mv_0111, decode_14mv_1110 (stretch) | wake at most 0 | 0 at tt and ff_hot, no value at ss_cold | every corner | printed |
+| logic and flow rows | | not built yet | tt | pending |
 
-The rows that are not met yet, and every part that is not built yet, are listed in `signoff/pending` with their reasons.
+The rows that are not met yet, and every part that is not built yet, are listed in `signoff/pending` with their reasons. Two findings stand behind the packet rows. At ss_cold det never rises during a packet, so no packet is decoded and those runs give no value. At ff_hot the packet 1001 1110 was received as 1001 1010, which still gives no wake but is a wrong decode. Both stand with the corner work that comes next.
+
+The front end's own benches print figures that no row holds. They are run by `make blocks`, outside CI.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rectifier x (trip swing over steady swing, 20 mV induced) | 0.27 | 0.28 | 0.48 |
+| rectifier rise, us | 0.19 | 0.16 | 0.21 |
+| rectifier fall, us | 0.26 | 0.23 | 0.16 |
+| det_p steady, mV | 48.9 | 47.0 | 27.0 |
+| det_p ripple peak to peak, mV | 94.7 | 70 | 62 |
+| rf peak at 20 mV induced, mV | 119 | 109 | 96 |
+| clamp leakage at det_p = 60 mV, pA | 0.20 | 0.003 | 16.6 |
+| det_p peak at 1 V induced, mV | 768 | 864 | 651 |
+| rf peak at 1 V induced, V | 1.02 | 1.09 | 0.93 |
+
+The tt rectifier figures come from `signoff sim signoff/daywur.toml rectifier --corner tt` with the detector as its load. The other rectifier figures and all clamp figures come from the same decks run through a private configuration while det_p was still loaded by a 50 fF stand-in for the detector, so they will move a little when `make blocks` is run again.
 
 ## Ports
 
@@ -54,7 +92,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-TIMING_TEXT
+The tt packet bench (wake_0110) took 950 s on one thread in the CI run of commit e175d45, with eight runs side by side on the project's 8-core machine, at reltol 1e-5 (the design failure notes say why). The packet runs took 12 to 17 minutes each, and 24,800 s of single-thread run time were spent in all. That CI run took 63 minutes and ended in SIGNOFF FAIL, because the idle bench ran past its 20-minute limit (its entry in the wall-time list shows only up to its log's last write, 5.5 s). The idle bench now runs at reltol 1e-4 with a 60-minute limit, and the packet benches have a 45-minute limit. No whole CI run has been made of that change, so the CI time after it is not measured yet. It is above the 30 minutes that the specification aims at.
 
 ## Layout of the repository
 
