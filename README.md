@@ -25,10 +25,10 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | wake_0111_tt | wake at most 0 | 0, received 10010111 | tt | met |
 | wake_1110_tt | wake at most 0 | 0, received 10011110 | tt | met |
 | wake_0100_tt (the project's own) | wake at most 0 | 0, received 10010100 | tt | met |
-| wake_0110 | wake at least 1 | 0 at ss_cold, 1 at tt and ff_hot | every corner | not met, pending |
+| wake_0110 | wake at least 1 | 1 at tt and ff_hot, no value at ss_cold (det never rises) | every corner | not measured, pending |
 | wake_0111 | wake at most 0 | 0 at tt and ff_hot, no value at ss_cold (det never rises) | every corner | not measured, pending |
 | wake_1110 | wake at most 0 | 0 at tt and ff_hot (ff_hot misreads one bit), no value at ss_cold | every corner | not measured, pending |
-| idle_power | at most 500 nW | IDLE_FIGURE | tt | IDLE_STATUS |
+| idle_power | at most 500 nW | 174.7 nW, inside the 250 nW design sum (`signoff sim signoff/daywur.toml idle --corner tt` on the benches of commit 155560d, 14 minutes, because the CI run of e175d45 timed out on this bench) | tt | met |
 | noise | at most 1000 uV rms | 687 (ff_hot), 543 (tt), 489 (ss_cold) | every corner | met |
 | threshold | 5 to 27 mV | 12.9 at ss_cold, no trip measured at tt and ff_hot | every corner | not measured, pending |
 | threshold_mismatch | 5 to 27 mV | no trip measured in most of the 20 samples | tt, 20 samples | not measured, pending |
