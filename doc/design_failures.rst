@@ -1,14 +1,17 @@
 Design failure notes
 ====================
 
-Each note gives what failed, the cause and the fix, or says that the failure is still open.
+Each note gives what failed, the cause and the fix, or says that the failure is still open. Every
+figure here comes from the schematic in ngspice, never from a layout or the model. A note names
+its run: a `signoff sim` of a project bench, a probe deck run the same way from a private
+configuration under build/, or the CI run of commit e175d45.
 
 Detector slower on its falling edge
 -----------------------------------
 
 The first detector had 4 um by 1 um input devices, 2 um long loads and a cross pair at half the
 load strength. Driven through 100 kohm from 0 to 40 mV against det_n at 39 mV, det rose 540 ns
-and fell 860 ns after det_p crossed the threshold. The gate and drain capacitance on the preamp
+and fell 860 ns after det_p crossed the threshold (probe deck of the detector alone at tt). The gate and drain capacitance on the preamp
 nodes and on the output node slewed on 7 to 15 nA. The input devices were cut to 2 um by 0.5 um,
 the loads to 0.5 um wide, and the first inverter to minimum size. The lags became 225 ns and
 490 ns (tt, hand-run step bench). The falling edge stays slower because the overdrive at rest is
@@ -19,7 +22,7 @@ Detector output resting mid-rail
 
 With 1 um long mirror devices in the output stage, the output node rested at 0.3 to 0.4 V instead
 of near 0 V, because drain-induced barrier lowering lifted the mirror's output current above its
-reference. The first inverter then drew up to 350 nA. The mirror was lengthened to 4 um and the
+reference. The first inverter then drew up to 350 nA (the same probe deck at tt). The mirror was lengthened to 4 um and the
 preamp was given a half-strength cross pair, after which the node rests at 27 mV and the detector
 draws 41 nA at rest.
 
@@ -27,16 +30,19 @@ Unit current doubles at ff_hot
 ------------------------------
 
 Long lv NMOS devices have a very low threshold: a 2 um by 4 um device passes 10 nA at a gate
-voltage of 46 mV at ff_hot. The bias's diode-connected device then ran with less than four thermal
-voltages across it, and the unit current rose from 3.4 nA at tt to 6.6 nA at ff_hot, where a
+voltage of 46 mV at ff_hot (probe deck of diode-connected devices at the three corners). The bias's diode-connected device then ran with less than four thermal
+voltages across it, and the unit current rose from 3.4 nA at tt to 6.6 nA at ff_hot (probe deck of the bias with
+one unit mirror), where a
 current proportional to T/R would rise 1.27 times. Narrower, longer devices (0.5 um by 8 um)
 lifted the gate voltage but left the unit current at 6.5 nA. This is still open. It moves the DAC
-step to 3.7 to 4.2 mV at ff_hot and cuts the delay line's delay to 1.19 us there.
+step to 3.5 to 4.0 mV at ff_hot and cuts the delay line's delay to 1.19 us there (dac and
+delay_line benches in the CI run).
 
 Rectifier output too low, weakest at ff_hot
 -------------------------------------------
 
-With 200 fF pump capacitors det_p settled near 14 mV at 20 mV induced, because the pump
+With 200 fF pump capacitors det_p settled near 14 mV at 20 mV induced (rectifier bench at tt,
+with a 50 fF stand-in for the detector), because the pump
 capacitance and not the diodes limits the output. The capacitors were enlarged and graded, the
 first stage largest. ff_hot then gave half the det_p of ss_cold, which was evened out by widening
 the diodes from 4 um to 12 um with the replica at 1/80 of a ladder diode.
@@ -44,7 +50,7 @@ the diodes from 4 um to 12 um with the replica at 1/80 of a ladder diode.
 Thin-oxide clamps
 -----------------
 
-A stack of two lv diodes at det_p leaked 4 nA at 60 mV at ff_hot yet passed only 0.4 uA at 0.7 V
+In the clamp bench, a stack of two lv diodes at det_p leaked 4 nA at 60 mV at ff_hot yet passed only 0.4 uA at 0.7 V
 at ss_cold, and an lv stack on rf drew about 1.5 uA at 120 mV at ff_hot, which lowers the tank's
 Q at 20 mV. Both clamps are single thick-oxide diodes, which meet the leakage and strength
 figures of the plan.
@@ -53,7 +59,8 @@ Delay line compensated in temperature
 -------------------------------------
 
 A 150 um long triode PMOS was tried as both the gate switch and a degeneration of the starving
-mirror. Its DC tracking was good, but its channel charge swamped the 15 fF ramp, D grew to 4 us
+mirror. In the delay_line bench its DC tracking was good, but its channel charge swamped the 15 fF ramp,
+D grew to 4 us
 and dly pulsed when det fell. The delay line went back to a minimum switch on the source side.
 
 Bias disturbed by switch edges
@@ -85,11 +92,11 @@ carries the gate netlist, held in reset with the clock low, so that its leakage 
 Flip-flop slave changes while its clock is low
 ----------------------------------------------
 
-In the decoder bench at reltol 1e-4 and a 4 ns step limit, bit0 of the shift register changed
+In the decoder bench at tt, at reltol 1e-4 and a 4 ns step limit, bit0 of the shift register changed
 while det was high and its clock low, when dly rose, so packet 10010100 was read as 10110100.
 The same deck at reltol 1e-5 read every bit right, with step limits of 4 ns, 20 ns and 100 ns,
 and so did reltol 1e-4 with a 2 ns limit. The latch is simply integrated too coarsely. Every bench
-runs at reltol 1e-5, which makes a packet bench take about 18 minutes at tt instead of 9.
+runs at reltol 1e-5, which makes a packet bench take 12 to 17 minutes instead of about 9 (CI run).
 
 No packet decoded at ss_cold
 ----------------------------
@@ -125,3 +132,18 @@ At reltol 1e-5 the idle bench, which carries the SAR's gate netlist beside the r
 finish in 20 minutes in the CI run of commit e175d45. It runs at reltol 1e-4 now, which is safe
 there because the decoder is held in reset and the SAR runs through d_cosim, and its limit is
 60 minutes.
+
+Bias start-up over its limit at tt
+----------------------------------
+
+In the CI run the reference current settled 20.7 us after the supply crossed 1.08 V on a 10 us
+ramp at tt, against 20 us, and 87 us after it on a 1 ms ramp at ff_hot. An earlier startup run at
+reltol 1e-4 gave 8.75 us at tt. The start-up leg relies on a capacitor kick and a leaking pmos,
+and the cause of the slow settling is not found yet. It is open and listed.
+
+Supply crossing missed at ss_cold
+---------------------------------
+
+At ss_cold the supply ramps to exactly 1.08 V, so the startup bench's crossing measure at 1.08 V
+found nothing and those runs gave no value in the CI run. The bench now takes the crossing at
+1.0799 V. No run of the fixed bench was made.

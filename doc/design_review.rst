@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second review of the plan and the
-specification followed. Neither review simulated anything. The table keeps every finding in
+specification followed. Neither review simulated anything, so the figures in the failing cases are the reviews' hand
+estimates, not results. The table keeps every finding in
 this project's own words, with the fix that the design carries and the bench or run that covers
 it. Where the cover is later work, the finding also stands in ``signoff/pending``.
 
@@ -100,7 +101,8 @@ Second review
        about 2 D, the shift register is held reset. Packets must be spaced by more than the
        gap time.
      - ``decoder`` bench: a matching packet, clear, then two packets 7 us apart whose joined bits
-       match. At tt wake rose on the first and stayed low on the pair. The model's random
+       match. At tt wake rose on the first and stayed low on the pair, with a peak of
+       0.55 mV (``signoff sim`` of the decoder bench, schematic). The model's random
        stream without clears is later work.
    * - 2
      - Input hysteresis inside one DAC step makes a code in the hysteresis band keep det's
