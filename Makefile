@@ -9,7 +9,7 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110 decoder
 
-.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners clean
+.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners crossings clean
 
 all: build
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
@@ -81,6 +81,21 @@ corners: build
 	    signoff sim signoff/daywur.toml $$bench --corner $$corner; \
 	  done; \
 	done
+
+# each block's shortest bench at the crossings, benches side by side and corners in turn,
+# because two runs of one bench share signoff's run folder
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
+CROSSING_BENCHES := rectifier clamp startup dac delay_line threshold decoder
+
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim benches/crossings.toml $$bench --corner $$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	@cat build/crossings/*.log
 
 clean:
 	rm -rf build

@@ -7,12 +7,12 @@ from pathlib import Path
 
 ID_PINS = "0110"
 HEADER = "1001"
-PACKET_START_US = 70.0
+PACKET_START_US = 67.0
 ONE_US = 4.0
 ZERO_US = 1.0
 GAP_US = 1.0
 EDGE_NS = 50.0
-TAIL_US = 6.0
+TAIL_US = 2.0
 
 BENCHES = {
     "wake_0110": ("0110", 20),

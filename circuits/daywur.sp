@@ -5,5 +5,5 @@ xrect rf det_p pb vdd vss rectifier
 xclamp det_p vss clamp
 xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd vss core
 xdec det dly gap id3 id2 id1 id0 clear dec_rst_n wake vdd vss decoder
-xsar clk rst_n det code4 code3 code2 code1 code0 dec_rst_n cal_done cal_fail vdd vss sar
+xsar clk rst_n det code4 code3 code2 code1 code0 dec_rst_n cal_done cal_fail boost vdd vss sar
 .ends daywur

@@ -19,34 +19,44 @@ def kit_root():
     return path
 
 
-def run(deck, outputs=(), timeout=120):
-    """Run a deck in its own folder and return its stdout and the named output files."""
+def run(deck, outputs=(), timeout=120, folder=None, name="deck.sp"):
+    """Run a deck and return its stdout and the named output files.
+
+    With no folder the run gets a temporary one; a given folder keeps the deck, the log and
+    the outputs for inspection.
+    """
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="daywur_") as scratch:
+            return run(deck, outputs, timeout, Path(scratch), name)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on the path")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    with tempfile.TemporaryDirectory(prefix="daywur_") as folder:
-        folder = Path(folder)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        (folder / "deck.sp").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2")
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                    capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"ngspice timed out after {timeout} s") from error
-        log = result.stdout + result.stderr
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice exited with {result.returncode}\n{log[-2000:]}")
-        for marker in ("Timestep too small", "simulation(s) aborted", "Error:"):
-            if marker in log:
-                raise SimulationError(f"ngspice reported '{marker}'\n{log[-2000:]}")
-        files = {}
-        for name in outputs:
-            path = folder / name
-            if not path.is_file():
-                raise SimulationError(f"ngspice wrote no {name}")
-            files[name] = path.read_text()
-        return log, files
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / name).write_text(deck)
+    for stale in outputs:
+        (folder / stale).unlink(missing_ok=True)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / Path(name).with_suffix(".log")).write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}\n{log[-2000:]}")
+    for marker in ("Timestep too small", "simulation(s) aborted", "Error:"):
+        if marker in log:
+            raise SimulationError(f"ngspice reported '{marker}'\n{log[-2000:]}")
+    files = {}
+    for output in outputs:
+        path = folder / output
+        if not path.is_file():
+            raise SimulationError(f"ngspice wrote no {output}")
+        files[output] = path.read_text()
+    return log, files
 
 
 def read_columns(text, count):

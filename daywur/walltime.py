@@ -1,7 +1,8 @@
 """Wall time of every bench run that signoff left under a build folder.
 
-The time of a run is taken from its folder: from the deck (run.sp, written when the run
-starts) to the log (run.log, written last).
+The time of a run is taken from its folder: from the deck (run.sp, or command.log.cmd for a
+command bench, written when the run starts) to the log (run.log or command.log, written last).
+Every run is one ngspice thread, so the sum is the CPU time that the runs took.
 """
 
 import argparse
@@ -19,8 +20,10 @@ def run_times(root):
     if not root.is_dir():
         raise WalltimeError(f"{root} is not a folder, so no run can be timed")
     rows = []
-    for deck in sorted(root.glob("**/spec/*/*/run.sp")):
-        log = deck.with_name("run.log")
+    starts = [(deck, "run.log") for deck in root.glob("**/spec/*/*/run.sp")]
+    starts += [(command, "command.log") for command in root.glob("**/spec/*/*/command.log.cmd")]
+    for deck, log_name in sorted(starts):
+        log = deck.with_name(log_name)
         if not log.exists():
             raise WalltimeError(f"{deck.parent} has a deck but no log")
         seconds = log.stat().st_mtime - deck.stat().st_mtime
@@ -45,7 +48,13 @@ def main(argv=None):
     print("bench wall times")
     for bench, corner, seconds in rows:
         print(f"  {bench:<14} {corner:<24} {seconds:8.1f} s")
-    print(f"  {'all runs':<14} {'':<24} {sum(row[2] for row in rows):8.1f} s of CPU in one thread each")
+    print("bench CPU times")
+    totals = {}
+    for bench, _, seconds in rows:
+        totals[bench] = totals.get(bench, 0.0) + seconds
+    for bench, seconds in sorted(totals.items(), key=lambda item: -item[1]):
+        print(f"  {bench:<14} {seconds:8.1f} s")
+    print(f"  {'all runs':<14} {sum(row[2] for row in rows):8.1f} s of CPU in one thread each")
     return 0
 
 

@@ -7,7 +7,8 @@ module sar (
     output logic [4:0] code,
     output logic       dec_rst_n,
     output logic       cal_done,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       boost
 );
 
     localparam logic [2:0] SETTLE = 3'd0;
@@ -71,6 +72,7 @@ module sar (
             retried <= 1'b0;
             retest_failed <= 1'b0;
             code <= 5'd0;
+            boost <= 1'b1;
             dec_rst_n <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
@@ -84,6 +86,7 @@ module sar (
                         trial <= 3'd0;
                         result <= 5'd0;
                         code <= 5'b10000;
+                        boost <= 1'b0;
                     end
 
                 SEARCH:

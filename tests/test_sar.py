@@ -44,6 +44,7 @@ def test_rtl_passes_the_bench(tmp_path):
     ("retried <= 1'b1;", "retried <= 1'b0;"),
     ("localparam logic [4:0] SETTLE_LAST = 5'd21;", "localparam logic [4:0] SETTLE_LAST = 5'd22;"),
     ("cal_fail <= 1'b0;\n", "\n"),
+    ("boost <= 1'b0;\n", "\n"),
 ])
 def test_bench_catches_a_slip(tmp_path, original, slip):
     text = RTL.read_text()

@@ -5,11 +5,11 @@ import pytest
 from daywur.walltime import WalltimeError, run_times
 
 
-def make_run(root, bench, corner, start, end):
+def make_run(root, bench, corner, start, end, names=("run.sp", "run.log")):
     folder = root / "spec" / bench / corner
     folder.mkdir(parents=True)
-    deck = folder / "run.sp"
-    log = folder / "run.log"
+    deck = folder / names[0]
+    log = folder / names[1]
     deck.write_text("* deck\n")
     log.write_text("log\n")
     os.utime(deck, (start, start))
@@ -22,6 +22,19 @@ def test_known_times_slowest_first(tmp_path):
     make_run(tmp_path, "wake_0110", "ss_cold", 2000.0, 2150.0)
     rows = run_times(tmp_path)
     assert rows == [("wake_0110", "tt", 300.0), ("wake_0110", "ss_cold", 150.0), ("noise", "tt", 12.5)]
+
+
+def test_command_runs_are_timed_too(tmp_path):
+    make_run(tmp_path, "threshold", "tt_sample_1", 1000.0, 1090.0, names=("command.log.cmd", "command.log"))
+    make_run(tmp_path, "dac", "tt", 1000.0, 1004.0)
+    assert run_times(tmp_path) == [("threshold", "tt_sample_1", 90.0), ("dac", "tt", 4.0)]
+
+
+def test_command_run_without_log_fails(tmp_path):
+    make_run(tmp_path, "threshold", "tt", 1000.0, 1090.0, names=("command.log.cmd", "command.log"))
+    (tmp_path / "spec" / "threshold" / "tt" / "command.log").unlink()
+    with pytest.raises(WalltimeError):
+        run_times(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):

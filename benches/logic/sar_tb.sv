@@ -13,6 +13,7 @@ module sar_tb;
     logic dec_rst_n;
     logic cal_done;
     logic cal_fail;
+    logic boost;
 
     sar dut (
         .clk(clk),
@@ -21,7 +22,8 @@ module sar_tb;
         .code(code),
         .dec_rst_n(dec_rst_n),
         .cal_done(cal_done),
-        .cal_fail(cal_fail)
+        .cal_fail(cal_fail),
+        .boost(boost)
     );
 
     // clock, stopped low on request
@@ -48,11 +50,11 @@ module sar_tb;
     int unknown_outputs = 0;
     bit watching = 1'b0;
 
-    always @(code or dec_rst_n or cal_done or cal_fail)
-        if (watching && (^{code, dec_rst_n, cal_done, cal_fail} === 1'bx)) begin
+    always @(code or dec_rst_n or cal_done or cal_fail or boost)
+        if (watching && (^{code, dec_rst_n, cal_done, cal_fail, boost} === 1'bx)) begin
             unknown_outputs++;
-            $display("FAIL unknown output at %0.3f us: code %b dec_rst_n %b cal_done %b cal_fail %b",
-                     $realtime / 1000.0, code, dec_rst_n, cal_done, cal_fail);
+            $display("FAIL unknown output at %0.3f us: code %b dec_rst_n %b cal_done %b cal_fail %b boost %b",
+                     $realtime / 1000.0, code, dec_rst_n, cal_done, cal_fail, boost);
         end
 
     // code history for the arming checks
@@ -66,6 +68,9 @@ module sar_tb;
     end
 
     always @(posedge dec_rst_n) released = $realtime;
+
+    realtime boost_released;
+    always @(negedge boost) boost_released = $realtime;
 
     int failures = 0;
     int cases = 0;
@@ -91,11 +96,11 @@ module sar_tb;
     endtask
 
     task automatic outputs_reset(input string when);
-        if ((^{code, dec_rst_n, cal_done, cal_fail} === 1'bx))
+        if ((^{code, dec_rst_n, cal_done, cal_fail, boost} === 1'bx))
             fail({"unknown output ", when});
-        else if (code !== 5'd0 || dec_rst_n !== 1'b0 || cal_done !== 1'b0 || cal_fail !== 1'b0)
-            fail($sformatf("outputs not reset %s: code %0d dec_rst_n %b cal_done %b cal_fail %b",
-                           when, code, dec_rst_n, cal_done, cal_fail));
+        else if (code !== 5'd0 || dec_rst_n !== 1'b0 || cal_done !== 1'b0 || cal_fail !== 1'b0 || boost !== 1'b1)
+            fail($sformatf("outputs not reset %s: code %0d dec_rst_n %b cal_done %b cal_fail %b boost %b",
+                           when, code, dec_rst_n, cal_done, cal_fail, boost));
     endtask
 
     // one calibration from power-up, rst_n released 1 us later
@@ -140,11 +145,11 @@ module sar_tb;
 
     // stopped clock after cal_done
     task automatic check_hold();
-        logic [7:0] held;
-        held = {code, dec_rst_n, cal_done, cal_fail};
+        logic [8:0] held;
+        held = {code, dec_rst_n, cal_done, cal_fail, boost};
         clk_run = 1'b0;
         #(10 * PERIOD);
-        if ({code, dec_rst_n, cal_done, cal_fail} !== held) fail("outputs moved with the clock stopped");
+        if ({code, dec_rst_n, cal_done, cal_fail, boost} !== held) fail("outputs moved with the clock stopped");
         if (code_changes_after_release != 0) fail("code changed after dec_rst_n was released");
         clk_run = 1'b1;
     endtask
@@ -171,6 +176,12 @@ module sar_tb;
             fail($sformatf("code %0d, expected %0d", code, want_code));
         if (cal_fail !== want_fail)
             fail($sformatf("cal_fail %b, expected %b", cal_fail, want_fail));
+        // the rectifier's fast charge ends with the settling clocks
+        if (boost !== 1'b0)
+            fail("boost still high at cal_done");
+        else if (boost_released - rise_time < 23.25 * PERIOD || boost_released - rise_time > 23.75 * PERIOD)
+            fail($sformatf("boost released %0.2f us after rst_n, expected 23.5 us",
+                           (boost_released - rise_time) / 1000.0));
         check_arming();
         check_hold();
     endtask
