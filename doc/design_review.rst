@@ -125,3 +125,117 @@ Second review
      - The match is registered in a flip-flop clocked by a delayed copy of det's falling
        edge.
      - ``wake_0100`` bench (peak of wake over the whole run) and the ``decoder`` bench.
+
+Review of the first build
+-------------------------
+
+The first build was reviewed from its netlists, its CI logs and waveforms of its own decks run
+again. These findings changed the rectifier, the bias, the delay line and the way the benches
+are run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - wake_0110 at ss_cold. The rectifier's replica node and its five gate ties charged from one
+       unit current and were still 60 mV short 69 us after the supply ramp began, so det_p
+       reached 5 mV in the first burst and det never rose. The rectifier bench started from an
+       operating point and hid this.
+     - serious
+     - The SAR holds boost high through reset and the 24 settling clocks, and boost switches
+       extra units into the replica leg and ties each gate to the replica node. Block benches
+       that feed the packet path start from the supply ramp.
+     - ``rectifier`` bench from a supply ramp at every corner (replica error when boost falls).
+       Packet benches at ss_cold.
+   * - B2
+     - wake_1110 at ff_hot. det_p steadied at 27 mV against a trimmed threshold near 18 mV
+       (x = 0.48), and after two 4 us bursts the third gave a 15 ns det pulse.
+     - serious
+     - x at most 0.4 at every corner.
+     - ``rectifier`` bench with the pattern 4, 1, 4, 1, 4 us (x and the det widths). Per-bit
+       widths in every packet bench.
+   * - B3
+     - delay at ff_hot, 1.19 us. The unit current rose 1.94 times from tt, because the start-up
+       device on pb leaked a fifth of the diode branch and the NMOS pair's diode sat barely
+       above 4 Vt.
+     - serious
+     - Every device on pb or nb leaks under 1% of its branch at ff_hot, the pair's diode stays
+       above 4 Vt with margin, and the ff_hot to tt current ratio is at most 1.35.
+     - ``startup`` bench (unit current), ``dac`` and ``delay_line`` benches at every corner.
+   * - B4
+     - delay at the crossings. D = C V_M / I_s moved with the unit current, the inverter
+       threshold and the capacitor together.
+     - serious
+     - The ramp is compared with a reference of unit currents in rppd, so D = k R C.
+     - delay row at every corner, ``make crossings``, and a 20-sample mismatch run of the
+       ``delay_line`` bench.
+   * - B5
+     - bias_startup, 20.7 us on a 10 us ramp at tt and 87 us on a 1 ms ramp at ff_hot, because
+       the capacitor kick gives almost nothing on a slow ramp.
+     - serious
+     - A static start-up leg that does not depend on the ramp rate and turns off once the loop
+       runs.
+     - bias_startup at both ramps and every corner.
+   * - B6
+     - CI time. 56 minutes on 8 cores, most of it in the packet benches, because ngspice lowers
+       trtol to 1 whenever an XSPICE device is present.
+     - serious
+     - ``set xtrtol=7`` in every run, options chosen by measurement, dead time cut from the
+       packet decks.
+     - Per-bench CPU times printed by ``make check`` and the CI time in the README.
+   * - B7
+     - threshold at tt and ff_hot. The probe triangle lifted det_p by at most 23 mV, under the
+       trimmed threshold.
+     - minor
+     - A trim search on the transistors with a probe that lifts det_p far past 27 mV above rest.
+     - threshold and threshold_mismatch rows.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A comparator against the bias resistor's 52 mV has 0.8 us of delay spread at 3 sigma,
+       and a 0.2 V rppd reference would take about 80 us to settle.
+     - serious
+     - A reference near 0.1 V from two units and an input pair of about 10 um2 per device.
+     - ``delay_line`` bench at every corner and the crossings, and its mismatch run.
+   * - C2
+     - The unit current cancels from D only while the ramp source matches the reference units.
+       Small units give 10.5% of D at 3 sigma.
+     - serious
+     - Ramp and reference units of about 20 um2 each, 3-sigma mismatch carried in the D budget.
+     - As C1.
+   * - C3
+     - About 0.3 pC must reach the replica node and the gate ties, which takes 106 us from one
+       unit at ss_cold.
+     - serious
+     - The fast charge of B1, released by the SAR at the end of settling.
+     - As B1.
+   * - C4
+     - The 4 Vt rule alone leaves the unit current doubled, because a leak from pb multiplies
+       the current.
+     - serious
+     - Merged into B3.
+     - As B3.
+   * - C5
+     - With xtrtol alone the packet runs still take 8 to 11 minutes each, about 280 CPU-minutes
+       with the threshold samples, the idle run and the extracted core.
+     - serious
+     - The threshold rows are a trim search with the RTL's decisions, and dead simulated time is
+       cut.
+     - Per-bench CPU times printed by ``make check``.
