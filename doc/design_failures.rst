@@ -95,8 +95,40 @@ Flip-flop slave changes while its clock is low
 In the decoder bench at tt, at reltol 1e-4 and a 4 ns step limit, bit0 of the shift register changed
 while det was high and its clock low, when dly rose, so packet 10010100 was read as 10110100.
 The same deck at reltol 1e-5 read every bit right, with step limits of 4 ns, 20 ns and 100 ns,
-and so did reltol 1e-4 with a 2 ns limit. The latch is simply integrated too coarsely. Every bench
-runs at reltol 1e-5, which makes a packet bench take 12 to 17 minutes instead of about 9 (CI run).
+and so did reltol 1e-4 with a 2 ns limit. The latch is simply integrated too coarsely, because the
+default chgtol of 10 fC exceeds the charge on a cell's storage node.
+
+Later runs at tt measured the choices on the decoder bench and on the wake_0110 deck, each run
+alone on one thread (the deck copied from `signoff sim signoff/daywur.toml wake_0110 --corner tt`
+with its options changed, and the decoder bench through private configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - decoder bench
+     - wake_0110 transient
+     - Accepted steps
+   * - gear, reltol 1e-5
+     - every bit read (199 s, loaded machine)
+     - 619 s
+     - 46,456
+   * - gear, reltol 1e-4, chgtol 1e-16
+     - every bit read (253 s, loaded machine)
+     - 529 s
+     - 39,612
+   * - trap, reltol 1e-5
+     - every bit read (143 s)
+     - 487 s
+     - 33,885
+   * - trap, reltol 1e-4, chgtol 1e-16
+     - every bit read (150 s)
+     - 389 s
+     - 28,652
+
+Every wake_0110 run received 10010110 and woke, with every det width within 5 ns of the first
+row's. The packet and decoder benches now run with trapezoidal steps at reltol 1e-4 and chgtol
+1e-16. The other benches keep gear at reltol 1e-5, and trapezoidal steps were not tried on them.
 
 No packet decoded at ss_cold
 ----------------------------
@@ -147,3 +179,38 @@ Supply crossing missed at ss_cold
 At ss_cold the supply ramps to exactly 1.08 V, so the startup bench's crossing measure at 1.08 V
 found nothing and those runs gave no value in the CI run. The bench now takes the crossing at
 1.0799 V. No run of the fixed bench was made.
+
+Trim search by operating points
+-------------------------------
+
+The trim search was first written as one operating point per code the search visits, and then as
+a DC sweep of det_p at the final code. Both stopped ngspice at tt with "timestep too small", in
+the source stepping of the operating point at a code change and in the sweep where det switched.
+The threshold bench now runs a 4 us transient at every code instead (a staircase of the 32 codes),
+reads det at the end of each step and hands the levels to the SAR's RTL in Icarus, and then ramps
+a current into det_p in a second transient at the final code.
+
+DAC still settling after 4 us
+-----------------------------
+
+In the threshold bench's staircase at tt, det_n read about 0.6 mV above its settled value at code
+14, because R_ref and the DAC's output capacitance are still settling at the end of a 4 us step.
+The SAR holds every trial for 4 us too, so the bench sees what the search sees. The trip point
+taken from the second run, where det_p is ramped slowly at a fixed code, has no such error.
+
+Start-up of the stacked-pair bias
+---------------------------------
+
+The bias with the NMOS pair as stacks of short devices was built in steps, each run through the
+startup bench at tt, ss_cold and ff_hot.
+
+- With no start-up leg at all, the loop sat at zero current from the supply ramp.
+- A start-up comparator referenced to the bias resistor turned itself off before the loop had
+  taken over, and the loop fell back to zero at ss_cold.
+- A long injector device coupled the comparator's ready node up through its gate capacitance,
+  and the start-up stayed off at ss_cold. A short injector (0.15 um by 1 um) fixed it.
+- With the K stack at 48 fingers, gate-drain tunnelling fed more than 1% of the nb branch from
+  pb at ff_hot. At 24 fingers it feeds 0.8%.
+- On the 10 us ramp ngspice stopped with "timestep too small" near 0.95 V, where det first rises.
+  A 20 ns step limit in the startup bench (at most 100 ns, and 2 ns per us of ramp) ran every
+  corner. The cause in the decoder's cells is not found.
