@@ -9,7 +9,7 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110 decoder
 
-.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners crossings clean
+.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners crossings layout clean
 
 all: build
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
@@ -44,7 +44,7 @@ decks: benches/packets.py
 	$(PYTHON) benches/packets.py
 	git diff --exit-code -- $(PACKETS:%=benches/%.sp)
 
-check: build test signoff pending
+check: build layout test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -96,6 +96,23 @@ crossings: build
 	    done ) & \
 	done; wait
 	@cat build/crossings/*.log
+
+# the drawn core, and the schematic that its LVS compares, without the estimated wire loads
+PYTHON_EXE ?= $(PYTHON)
+DELAY_LINE ?= circuits/delay_line.sp
+CORE_BLOCKS := circuits/core.sp circuits/bias.sp circuits/detector.sp circuits/dac.sp $(DELAY_LINE)
+
+layout: build/layout/core.gds build/layout/core_lvs.sp
+
+build/layout/core.gds: layout/core.py $(CORE_BLOCKS)
+	$(PYTHON_EXE) layout/core.py --out $@ --delay-line $(DELAY_LINE)
+
+build/layout/core_lvs.sp: $(CORE_BLOCKS)
+	mkdir -p build/layout
+	sed -e 's/ *[$$].*//' -e '/cparasitic/d' $^ > $@
+
+doc/core_layout.png: build/layout/core.gds layout/core.py
+	$(PYTHON_EXE) layout/core.py --render $< --png $@
 
 clean:
 	rm -rf build

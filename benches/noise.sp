@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 lcoil 0 coil 4u
 rcoil coil rf 17.0
 xtank rf 0 tank
-xrect rf rect_out pb vdd 0 rectifier
+xrect rf rect_out pb 0 vdd 0 rectifier
 xclamp rect_out 0 clamp
 
 * zero-volt input source, used only as the reference for the input-referred noise

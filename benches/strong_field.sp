@@ -12,7 +12,7 @@ rcoil induced coil 17
 lcoil coil rf 4u
 
 xtank rf 0 tank
-xrectifier rf det_p pb vdd 0 rectifier
+xrectifier rf det_p pb 0 vdd 0 rectifier
 xclamp det_p 0 clamp
 * stands in for the detector input until the detector block exists
 xdetector det_p 0 cparasitic c=50f

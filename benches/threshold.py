@@ -18,8 +18,9 @@ from daywur import spice, threshold  # noqa: E402
 HOLD_US = 4.0
 EDGE_US = 0.01
 SAMPLE_BEFORE_US = 0.1
-PROBE_NA = 120.0
-RAMP_US = 60.0
+PROBE_MV = 36.0
+PROBE_OHM = 10e3
+RAMP_US = 72.0
 LIFT_MV = 27.0
 SAME_UV = 10.0
 
@@ -44,6 +45,10 @@ def front_end(title):
         f".include {netlist}",
         f".include {ROOT}/circuits/core.sp",
         "",
+        "* Gear stopped with timestep too small at det's release in two samples at ss_cold.",
+        "* Trapezoidal steps ran both, with the trip within 1 uV of gear's where gear ran.",
+        ".option reltol=1e-4 chgtol=1e-16 method=trap",
+        "",
         "vdd vdd 0 {vdd}",
         "rcoil rf 0 17.0",
         "xtank rf 0 tank",
@@ -56,7 +61,7 @@ def front_end(title):
           (f"bc{bit} c{bit} 0 v = {{vdd}}*floor(v(code)/{2 ** bit} + 0.01 - 2*floor(v(code)/{2 ** (bit + 1)} + 0.01/2))",
            f"rc{bit} c{bit} code{bit} 1k")],
         "xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core",
-        "xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder",
+        "xload det_b det vdd 0 sg13g2_inv_1",
         "",
     ]
 
@@ -94,15 +99,18 @@ def levels_deck():
     return "\n".join(lines)
 
 
-def sweep_deck(code, vdd):
-    """det_p lifted and lowered slowly through a current at the final code."""
+def sweep_deck(code, vdd, rest):
+    """det_p lifted and lowered slowly at the final code, from its own rest level."""
     lines = front_end(f"threshold search, det_p swept at code {code}")
     start = HOLD_US
     lines = [line if not line.startswith("vcode") else
              f"vcode code 0 pwl(0 0 {start:g}u 0 {start + EDGE_US:g}u {code})" for line in lines]
+    # a voltage ramp, because the ladder's reverse current under mismatch held a current probe
+    # under 27 mV in some samples
+    top = rest + PROBE_MV * 1e-3
     lines = [line if not line.startswith("iprobe") else
-             f"iprobe 0 det_p pwl(0 0 {2 * start:g}u 0 {2 * start + RAMP_US:g}u {PROBE_NA:g}n "
-             f"{2 * start + 2 * RAMP_US:g}u 0)" for line in lines]
+             f"vprobe probe 0 pwl(0 {rest:.4e} {2 * start:g}u {rest:.4e} {2 * start + RAMP_US:g}u {top:.4e} "
+             f"{2 * start + 2 * RAMP_US:g}u {rest:.4e})\nrprobe probe det_p {PROBE_OHM:g}" for line in lines]
     lines += [
         f".tran 20n {2 * start + 2 * RAMP_US:g}u 0 100n",
         f".save v(det) v(xcore.det_n) v(det_p) {SAVE_START}",
@@ -153,7 +161,7 @@ def main():
     final_code, cal_fail, visited = search(folder, mask)
     trip_code = final_code - 4
 
-    log, _ = spice.run(sweep_deck(final_code, vdd), folder=folder, name="sweep.sp", timeout=1200)
+    log, _ = spice.run(sweep_deck(final_code, vdd, rest), folder=folder, name="sweep.sp", timeout=1200)
     reference, top, trip, release = threshold.read_sweep(log)
     if max(abs(a - b) for a, b in zip(threshold.read_start(log), start)) > SAME_UV * 1e-6:
         raise threshold.ThresholdError("the two runs differ at code 0, so the sample's mismatch was not kept")

@@ -1,7 +1,7 @@
 * daywur receiver, the coil connects between rf and vss; sar comes from the gate netlist or its rtl
 .subckt daywur rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd vss
 xtank rf vss tank
-xrect rf det_p pb vdd vss rectifier
+xrect rf det_p pb boost vdd vss rectifier
 xclamp det_p vss clamp
 xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd vss core
 xdec det dly gap id3 id2 id1 id0 clear dec_rst_n wake vdd vss decoder

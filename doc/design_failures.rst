@@ -133,11 +133,51 @@ row's. The packet and decoder benches now run with trapezoidal steps at reltol 1
 No packet decoded at ss_cold
 ----------------------------
 
-In the CI run, every packet bench at ss_cold calibrated (trip code 8, cal_fail low) but det never
-rose during the packet, so nothing was decoded. The threshold bench at ss_cold put the trimmed
-threshold 12.9 mV above rest, and the rectifier bench gave 47 mV of steady det_p there with a
-stand-in load, so the cause lies between the two and is not found yet. This is open and keeps
-wake_0110 on the pending list.
+In the CI run of commit e175d45, every packet bench at ss_cold calibrated (trip code 8, cal_fail
+low) but det never rose during the packet, so nothing was decoded. The rectifier bench had started
+from an operating point and hid the cause. From the supply ramp, the replica node and the five
+gate ties charged from one unit current and were still 60 mV short near 69 us, so det_p reached
+only 5 mV in the first burst. The rectifier now charges them from about 18 units while the SAR's
+boost output is high (reset and the 24 settling clocks), and the rectifier bench starts from the
+supply ramp. At the end of settling the replica node is within 1.3 mV of its final level at
+every corner (rectifier bench at tt, ss_cold and ff_hot).
+
+Fast charge of the rectifier's compensation
+-------------------------------------------
+
+The fast charge drives a copy of the replica at its own current density and joins it to the
+replica node through a thick-oxide switch. A 0.3 um by 0.45 um switch had only about 0.7 V of
+gate drive above the replica node at ss_cold, so the replica node trailed the copy by 3.5 to 4 mV
+at the end of settling and was still rising 0.85 mV/us (rectifier bench, and a copy of it that
+saved the node waveforms). The switch is now 2 um wide, which leaks 5.5 pA at zero gate voltage
+at ff_hot against 0.11 nA for an lv device of 0.3 um (operating point probe). With 19 copies the
+copy leg sat 1.6 mV below the final level at ss_cold, and 18 copies put it 0.1 mV above.
+
+Two bench faults were met on the way. A current that is not saved before an operating point
+does not exist after it, so a ``let`` of it silently kept the previous value and the bench printed
+the idle current as the pb leak. ``vector(n)`` fills 0 to n-1, not zeros.
+
+Rectifier fall from the envelope
+--------------------------------
+
+The rectifier bench measures the fall from the envelope's midpoint to det_p's trip level. It
+includes the tank's own decay and reads 0.29 to 0.36 us at the three corners. The decision-timing
+budget holds the rectifier's own time constant, R_bleed (C_out + C_pump/3), to at most 0.15 us at
+ss_cold, so the bench also prints that time constant (fall_tau_us). It is 0.10 us at ss_cold,
+0.20 us at tt and 0.29 us at ff_hot. ff_hot is the slowest corner, not ss_cold as the budget
+assumed, probably because the compensated diodes keep conducting in the tail there. No run has
+checked that cause. E stays at most 0.39 us and every det low time in a 1 us gap at least 0.59 us
+in the packet runs.
+
+Ladder reverse current under mismatch
+-------------------------------------
+
+The threshold bench first lifted det_p with a current ramp of 120 nA. In 3 of its 20 mismatch
+samples at tt det_p rose less than 27 mV, and in one sample 300 nA gave only 38 mV while others
+reached 340 mV. The mismatch of the replica sets how far the ladder's diodes conduct backwards
+from det_p. A faster current ramp also added the detector's lag to the trip level (hysteresis
+4.0 mV instead of 1.7 mV at tt). The bench now drives det_p from its rest level through 10 kohm
+with a voltage ramp of 0.5 mV/us to 36 mV above rest and back.
 
 Packet misread at ff_hot
 ------------------------
