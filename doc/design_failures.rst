@@ -66,9 +66,10 @@ and dly pulsed when det fell. The delay line went back to a minimum switch on th
 Bias disturbed by switch edges
 ------------------------------
 
-Switch edges in the delay line kicked the nA bias loop and stopped ngspice at ss_cold. The delay
-line's mirror gates sit behind a local filter (1 Mohm of rhigh and 0.6 pF of cap_cmim to vdd), and
-its pb input is decoupled to vdd.
+Switch edges in the delay line kicked the nA bias loop and stopped ngspice at ss_cold. The first
+delay line's unit gates sat behind a local filter of 1 Mohm of rhigh and 0.6 pF of cap_cmim to vdd.
+That capacitor was about half of pb's load and slowed the bias's settling, so the revised delay
+line keeps the 1 Mohm and uses its own unit gates as the filter capacitance.
 
 Comparisons read as redirections
 --------------------------------
@@ -254,3 +255,93 @@ startup bench at tt, ss_cold and ff_hot.
 - On the 10 us ramp ngspice stopped with "timestep too small" near 0.95 V, where det first rises.
   A 20 ns step limit in the startup bench (at most 100 ns, and 2 ns per us of ramp) ran every
   corner. The cause in the decoder's cells is not found.
+
+Delay line against a reference of unit currents
+-----------------------------------------------
+
+The revised delay line was sized in steps on its bench from the supply ramp (``signoff sim
+signoff/daywur.toml delay_line`` at tt, ss_cold and ff_hot).
+
+- Two units into 14.6 Mohm had not settled at 55 us: the reference was 87.4 mV at tt and still
+  rising 1.06 mV in 5 us, and 71.4 mV at ss_cold against its final 80 mV. Three units into
+  7.4 Mohm settle four times faster, because the line's settling goes with R squared, and drift
+  under 0.2 mV from 45 to 55 us. The reference is then near 75 mV instead of 0.1 V.
+- A comparator tail of one unit with 0.28 um by 2.8 um loads gave D of 2.80 us at tt and 3.76 us
+  at ss_cold, because the second stage slewed too slowly. The tail is two units.
+- At ff_hot the 0.28 um by 2.8 um diode loads sat at 45 mV and the second stage tripped early
+  (D of 1.53 us). Long narrow loads (0.2 um by 8 um) fixed it.
+- The second stage drew 2.86 nA at rest at tt, because the reference sits only a few Vt above the
+  discharged ramp. A foot switch that is off while det is low removed it.
+- A gap threshold of one unit against an nmos on the gap ramp gave 0.98 us at ff_hot and 6.20 us
+  at ss_cold. The gap timer went back to a comparator against the reference.
+- With half-unit tail and load copies, D spread 0.41 us rms over 14 mismatch samples. Whole
+  units of 1 um by 4 um and 0.2 um by 8 um loads brought it to 0.12 us over 20 samples.
+- The bench at code 13 held det high at ff_hot, because the built-in offset of the detector
+  exceeds 13 steps of the smaller step there. The bench runs at code 18.
+- The first version stopped ngspice with "timestep too small" at ss_cold when the comparator
+  tripped, and one mismatch sample of a later version stopped the same way. The cause was not
+  isolated, and neither stop came back with the final circuit.
+
+Detector released by the delay line's trip
+------------------------------------------
+
+On the threshold bench's slow ramp (0.5 mV/us at the trip), det fell again about 3.6 us after it
+first rose in several of the 20 mismatch samples at tt, while det_p was still rising, so their
+printed hysteresis is negative (down to -1.8 mV). A likely cause is the delay line's ramp
+reaching the supply after dly has risen and disturbing pb through the unit gates by more than the
+detector's 1 mV of hysteresis, but no run has confirmed it. A burst overdrives the detector by tens of millivolts, so the packet benches
+are not affected, but the coupling is open. The trip level, taken at det's first rise, is not
+affected.
+
+Convergence on the threshold bench's ramp
+-----------------------------------------
+
+det's release on the slow ramp stopped ngspice with "timestep too small" in some samples, at
+first at ss_cold with gear and then at tt with trapezoidal steps, on the nodes rf or coil. The
+coil's 17 ohm alone on rf made a stiff node, and the coil is now in the bench. The rest went away
+with 100 newton iterations a step (itl4) with gear, which gives the same trip within 1 uV.
+
+Wiring of the drawn core
+------------------------
+
+The first drawings of the core (layout/core.py) met these faults, each found with
+``signoff run signoff/core.toml`` or ``signoff extract``.
+
+- With every metal4 spine at the core's left edge, ramp carried 122 fF and most nets 30 to 120 fF.
+  Each spine now sits beside its net's first pin.
+- The bias did not start at ss_cold, because the 68 fF ready net was coupled to vdd, pb and the
+  DAC, and the supply ramp lifted it and turned the injector off. The start-up devices sit beside
+  their stack now, and ready is 17 fF, mostly to vss.
+- D moved from 1.86 us to 4.3 us on one netlist, because bias_local ran beside det_b (12 fF) and
+  every det edge kicked the ramp's current. Nets of nA keep an empty track to their neighbours.
+- rppd segments off the 5 nm grid, via pads under the minimum metal area and pads of one net
+  0.1 um apart failed DRC. The PCell's l is one segment's length, so the script takes the
+  segment length from the kit model's length formula.
+- Two instances named xcb in one delay-line version, and a net written twice into one track slot,
+  failed LVS.
+
+The core is DRC clean and LVS matched, but its wiring still loads the delay line's and the
+detector's nA nodes far above the schematic's estimates (the delay line's trip node 37 fF,
+compare_b 24 fF, the detector's inputs 19 and 25 fF), so core_delay is missed on the extracted
+core. This is open.
+
+Noise bench without an operating point at ff_hot
+------------------------------------------------
+
+With the revised delay line, the noise bench's operating point fails at ff_hot: gmin stepping,
+source stepping and the transient operating point all stop. The same bench with the delay line
+taken out solves and gives 715.8 uV. Cutting out the gap timer, the second stage or the
+comparator alone, replacing either resistor with an ideal one, more iterations, a larger gmin,
+rshunt and node sets on dly, gap and det did not help (copies of the bench's run deck). At code 12
+det is high at rest at ff_hot, because the built-in offset exceeds twelve of the smaller steps
+there, so the delay line sits in its burst state. This is open.
+
+Ramp capacitance of the drawn core
+----------------------------------
+
+The drawn ramp net carries about 9 fF of wiring against the schematic's 2 fF estimate, and
+removing only that wiring from an extracted netlist brought D at tt from about 3.6 us to 2.57 us.
+The ramp capacitor was cut from 4.3 um to 3.7 um square and the ramp's estimated wire load raised
+to 9 fF, which leaves D on the schematic at 2.34 us and brings the extracted core to 3.30 us at tt
+and 2.66 us at ff_hot (``signoff run signoff/core.toml``). The rest of the excess comes from the
+second stage's trip node and compare_b, which is open.

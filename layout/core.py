@@ -36,12 +36,28 @@ DETECTOR_NMOS = ["xdet.xla1", "xdet.xla2", "xdet.xxa1", "xdet.xxb1", "xdet.xlb1"
                  "xdet.xoa1", "xdet.xin", "xdet.xinv.n", "xdet.xob1"]
 DETECTOR_PMOS = ["xdet.xmo1", "xdet.xip", "xdet.xinv.p", "xdet.xmc1"]
 
+DELAY_PMOS = ["xdly.xpi", "xdly.xpl", "xdly.xpr1", "xdly.xpr2", "xdly.xpg", "xdly.xur1", "xdly.xum", "xdly.xca",
+              "xdly.xur2", "xdly.xur3", "xdly.xct1", "xdly.xct2", "xdly.xcb"]
+
+# the compare_b diode between its four copies
+DELAY_NMOS = ["xdly.xni", "xdly.xnl", "xdly.xnr1", "xdly.xnr2", "xdly.xnk1", "xdly.xnk2", "xdly.xma", "xdly.xsf",
+              "xdly.xsn1", "xdly.xsn2", "xdly.xmb", "xdly.xsn3", "xdly.xsn4"]
+
 # turned over, gate side up, so that out meets in one channel between the two detector rows
 MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p"]
 
+# The output stage of the delay line faces the other way, so that trip meets its gates in the
+# channel of the comparator and dly stays out of it. The gap output's first pair does the same for gap_trip.
+TRIP_GATES = ["xdly.xpo1", "xdly.xpo2", "xdly.xno1", "xdly.xno2", "xdly.xpgo1", "xdly.xngo1"]
+
+# the ramp side of the pair is turned over too, so that ramp meets its gate beside the ramp source
+RAMP_GATES = ["xdly.xca"]
+
 # high-impedance nets, kept a track away from their neighbours
-QUIET = {"xdly.bias_local", "xdly.ramp", "xdly.vref", "xdly.gap_ramp", "xdet.a", "xdet.b", "xdet.c", "xdet.out",
-         "xdet.tail", "det_p", "det_n", "xbias.ready", "xbias.nb", "xbias.rs"}
+QUIET = {"xdly.bias_local", "xdly.ramp", "xdly.vref", "xdly.gap_ramp", "xdly.trip", "xdly.compare_a",
+         "xdly.compare_b", "xdly.compare_tail", "xdly.ramp_tail", "xdly.gap_trip", "xdly.gap_compare_a",
+         "xdly.gap_compare_b", "xdly.gap_compare_tail", "xdet.a", "xdet.b", "xdet.c", "xdet.out", "xdet.tail",
+         "det_p", "det_n", "xbias.ready", "xbias.nb", "xbias.rs"}
 
 # first served with a single track where a net meets a channel from both sides
 SHARED = ["xdet.out", "xdet.a", "xdet.b", "xdet.tail", "xdet.c", "xdly.trip", "xdly.compare_b", "xdly.compare_a",
@@ -379,7 +395,8 @@ def in_order(devices, names):
 
 
 def floorplan(devices):
-    by_name = {d["name"]: dict(d, mirror=d["name"] in MIRRORED) for d in devices}
+    turned = TRIP_GATES + RAMP_GATES
+    by_name = {d["name"]: dict(d, mirror=(d["name"] in MIRRORED) != (d["name"] in turned)) for d in devices}
     dac = dac_array(by_name)
     quad = input_quad(by_name)
     # the start-up comparator beside its nmos, so that ready stays short
@@ -396,14 +413,13 @@ def floorplan(devices):
     delay = [d for d in rest if d["name"].startswith("xdly.")]
     others = [d for d in rest if not d["name"].startswith("xdly.")]
 
+    # the dac switches get a short row of their own over the array, so that s0 to s4 stay out of the delay line
     switches = [d for d in others if d["name"].startswith("xdac.") and d["kind"] == "nmos"]
+    switch_row = [{"kind": "space", "x": DAC_X + 22}] + in_order(switches, [f"xdac.xs{bit}" for bit in (4, 3, 2, 0, 1)])
 
-    # delay-line units first in their row, the ramp source between the reference units
-    references = [d for d in delay if d["kind"] == "pmos" and d["d"] == "xdly.vref"]
-    middle = len(references) // 2
-    sources = [d for d in delay if d["kind"] == "pmos" and d["d"] == "xdly.ramp"]
-    delay_units = references[:middle] + sources + references[middle:]
-    delay_pmos = delay_units + [d for d in delay if d["kind"] == "pmos" and d not in delay_units]
+    # The ramp source sits between the reference units with the pair's ramp side beside it, and the
+    # logic that drives the ramp switch comes first, so that ramp and ramp_tail stay short.
+    delay_pmos = in_order([d for d in delay if d["kind"] == "pmos"], DELAY_PMOS)
     # the nmos row above is turned over, so that the drains of both rows meet in the channel between
 
     # The detector sits at the left of every row, over its own loads, and the dac array starts at DAC_X.
@@ -418,15 +434,18 @@ def floorplan(devices):
         bias_bottom,
         in_order([d for d in others if d["kind"] == "nmos" and d not in switches], DETECTOR_NMOS) + bias_nmos,
         *pmos_rows,
+        switch_row,
         delay_pmos,
-        [dict(d, mirror=True) for d in switches + [d for d in delay if d["kind"] == "nmos"]],
+        [dict(d, mirror=not d["mirror"]) for d in in_order([d for d in delay if d["kind"] == "nmos"], DELAY_NMOS)],
         [d for d in rest if d["kind"] == "cmim"] + [d for d in rest if d["kind"] in ("rppd", "rhigh")],
     ]
 
 
 # straight wiring
 # Every pin drops on metal2 to its net's metal3 track in the channel beside its row. A net with
-# more than one track, or a port, joins its tracks on a metal4 spine left of its first pin.
+# more than one track, or a port, joins its tracks on a metal4 spine placed where its tracks stay
+# shortest. Tracks whose spans do not overlap share a level, so that a channel is only as tall as
+# its busiest place and the drops stay short.
 
 def priority(net):
     return (SHARED.index(net) if net in SHARED else len(SHARED), net)
@@ -436,69 +455,139 @@ def near(xs, others):
     return any(abs(a - b) < PAD + 0.21 for a in xs for b in others)
 
 
-def spaced(nets):
-    # a quiet net keeps an empty track on either side
-    levels = []
-    for previous, net in zip([None] + nets, nets):
-        step = 0 if previous is None else 2 if net in QUIET or previous in QUIET else 1
-        levels.append((levels[-1] if levels else 0) + step)
-    return levels
-
-
-def tracks(below, above):
+def groups(below, above):
     # nets met from both sides share tracks between the halves, where their drops cannot cross
     middle = []
     for net in sorted({p.net for p in below} & {p.net for p in above}, key=priority):
         rising = [p.x for p in below if p.net == net]
         if all(not near(rising, [p.x for p in above if p.net == m]) for m in middle):
             middle.append(net)
-    slots = [(net, below) for net in sorted({p.net for p in below} - set(middle))]
-    slots += [(net, below + above) for net in middle]
-    slots += [(net, above) for net in sorted({p.net for p in above} - set(middle))]
-    return slots, spaced([net for net, _ in slots])
+    slots = [(0, net, [p for p in below if p.net == net]) for net in sorted({p.net for p in below} - set(middle))]
+    slots += [(1, net, [p for p in below + above if p.net == net]) for net in middle]
+    slots += [(2, net, [p for p in above if p.net == net]) for net in sorted({p.net for p in above} - set(middle))]
+    return slots
+
+
+def channels(rows):
+    result = []
+    for index in range(len(rows) + 1):
+        below = [p for p in rows[index - 1] for p in p.pins if p.side == "up"] if index > 0 else []
+        above = [p for p in rows[index] for p in p.pins if p.side == "down"] if index < len(rows) else []
+        result.append(groups(below, above))
+    return result
+
+
+def place_spines(slots):
+    trunks = {}
+    for index, channel in enumerate(slots):
+        for _, net, pins in channel:
+            trunks.setdefault(net, []).append((index, [p.x for p in pins]))
+    spined = [n for n in trunks if len(trunks[n]) > 1 or n in PORTS]
+
+    def cost(net, x):
+        return sum(max(xs + [x]) - min(xs + [x]) for _, xs in trunks[net])
+
+    # quiet nets first, then those with the most tracks
+    order = sorted(spined, key=lambda n: (n not in QUIET, -len(trunks[n]), n))
+    taken = []
+    spine_x = {}
+    for net in order:
+        low, high = min(i for i, _ in trunks[net]), max(i for i, _ in trunks[net])
+        xs = [x for _, group in trunks[net] for x in group]
+        best = min((cost(net, x), x) for x in xs)[1]
+        candidates = {snap(x + side * 0.6) for x in xs for side in (-1, 1)}
+        candidates |= {snap(best + step * SPINE / 2) for step in range(-80, 81)}
+
+        # a spine keeps clear of its own pads, which would leave a notch or a via stack
+        def free(x):
+            clear = all(abs(x - own) >= 0.6 for own in xs)
+            return clear and all(abs(x - tx) >= SPINE * (2 if net in QUIET or other in QUIET else 1)
+                                 or high < tl or th < low for other, tx, tl, th in taken)
+
+        x = min((cost(net, c), abs(c - best), c) for c in candidates if free(c))[2]
+        taken.append((net, x, low, high))
+        spine_x[net] = x
+    return spine_x
+
+
+def levels(channel, spine_x):
+    def span(net, pins):
+        xs = [p.x for p in pins] + ([spine_x[net]] if net in spine_x else [])
+        return min(xs) - PAD / 2, max(xs) + PAD / 2
+
+    def fits(level, net, lo, hi):
+        gap = 1.2 if net in QUIET or any(m in QUIET for m, _, _, _ in level) else 0.6
+        return all(hi + gap <= l or h + gap <= lo for _, l, h, _ in level)
+
+    rising = {id(s): [p.x for p in s[2] if p.side == "up"] for s in channel}
+    falling = {id(s): [p.x for p in s[2] if p.side == "down"] for s in channel}
+
+    # in the middle a rising drop must not meet a falling drop of a lower level
+    def uncrossed(stack, first, level, slot):
+        below = [key for other in stack[first:level] for _, _, _, key in other]
+        above = [key for other in stack[level + 1:] for _, _, _, key in other]
+        return (all(not near(rising[id(slot)], falling[key]) for key in below)
+                and all(not near(rising[key], falling[id(slot)]) for key in above))
+
+    stack = []
+    for part in range(3):
+        first = len(stack)
+        chosen = [s for s in channel if s[0] == part]
+        if part != 1:
+            chosen.sort(key=lambda s: span(s[1], s[2]))
+        for slot in chosen:
+            net = slot[1]
+            lo, hi = span(net, slot[2])
+            for level in range(first, len(stack)):
+                if fits(stack[level], net, lo, hi) and (part != 1 or uncrossed(stack, first, level, slot)):
+                    stack[level].append((net, lo, hi, id(slot)))
+                    break
+            else:
+                stack.append([(net, lo, hi, id(slot))])
+
+    def crowded(one, other):
+        return any((a in QUIET or b in QUIET) and al < bh and bl < ah for a, al, ah, _ in one for b, bl, bh, _ in other)
+
+    # a quiet net keeps an empty track above and below wherever it runs beside another
+    heights, y = [], 0
+    for index, level in enumerate(stack):
+        if index:
+            y += 2 if crowded(stack[index - 1], level) else 1
+        heights.append(y)
+    where = {key: heights[i] for i, level in enumerate(stack) for _, _, _, key in level}
+    return [(slot[1], where[id(slot)], slot[2]) for slot in channel], (heights[-1] if heights else None)
+
+
+def route(rows):
+    slots = channels(rows)
+    spine_x = place_spines(slots)
+    return [levels(channel, spine_x) for channel in slots], spine_x
 
 
 def wire(draw, rows):
-    channels = []
-    for index in range(len(rows) + 1):
-        below = [p for p in rows[index - 1][1] for p in p.pins if p.side == "up"] if index > 0 else []
-        above = [p for p in rows[index][1] for p in p.pins if p.side == "down"] if index < len(rows) else []
-        channels.append((below, above))
-
+    plan, spine_x = route([placed for _, placed in rows])
     trunks = []
-    for index, (below, above) in enumerate(channels):
+    for index, (channel, top) in enumerate(plan):
         floor = max(p.top for p in rows[index - 1][1]) + 0.6 if index > 0 else None
         ceiling = min(p.bottom for p in rows[index][1]) - 0.6 if index < len(rows) else None
-        slots, levels = tracks(below, above)
+        if top is None:
+            continue
         if floor is None:
-            floor = ceiling - levels[-1] * TRACK if slots else ceiling
-        if slots and ceiling is not None and floor + levels[-1] * TRACK > ceiling + 0.001:
-            raise SystemExit(f"channel {index} is {floor + levels[-1] * TRACK - ceiling:.2f} um short")
-        for (net, side), level in zip(slots, levels):
-            trunks.append((net, floor + level * TRACK, [p for p in side if p.net == net]))
-
-    counts = {}
-    for net, _, _ in trunks:
-        counts[net] = counts.get(net, 0) + 1
-    # spines step left past any spine they would touch
-    spined = sorted(n for n in counts if counts[n] > 1 or n in PORTS)
-    spine_x = {}
-    taken = []
-    for net in sorted(spined, key=lambda n: min(p.x for m, _, pins in trunks if m == n for p in pins)):
-        ys = [y for m, y, _ in trunks if m == net]
-        low, high = min(ys) - 1.0, max(ys) + 1.0
-        x = snap(min(p.x for m, _, pins in trunks if m == net for p in pins) - 0.6)
-        while any(abs(x - tx) < SPINE * (2 if net in QUIET or other in QUIET else 1) and low < th and tl < high
-                  for other, tx, tl, th in taken):
-            x = snap(x - SPINE)
-        taken.append((net, x, low, high))
-        spine_x[net] = x
+            floor = ceiling - top * TRACK
+        if ceiling is not None and floor + top * TRACK > ceiling + 0.001:
+            raise SystemExit(f"channel {index} is {floor + top * TRACK - ceiling:.2f} um short")
+        for net, level, pins in channel:
+            trunks.append((net, floor + level * TRACK, pins))
 
     for net, y, pins in trunks:
         y = snap(y)
+        cuts = []
         for pin in pins:
             draw.vertical("m2", pin.x, pin.y, y)
-            draw.via("via2", "m2", "m3", pin.x, y)
+            # drops of one net from both sides can land almost on top of each other, so they share a cut
+            if all(abs(pin.x - x) >= 0.41 for x in cuts):
+                draw.via("via2", "m2", "m3", pin.x, y)
+                cuts.append(pin.x)
         # pads of one net closer than their spacing are joined
         ordered = sorted(p.x for p in pins)
         for left, right in zip(ordered, ordered[1:]):
@@ -558,14 +647,12 @@ def main():
     plan = [items for items in floorplan(devices) if items]
     aside = Drawing(gdstk.Cell("aside"))
     trial = [place_row(kit, aside, items, 0.0) for items in plan]
+    heights = [top for _, top in route(trial)[0]]
     rows = []
     y = 0.0
     for index, items in enumerate(plan):
         if rows:
-            rising = [p for p in trial[index - 1] for p in p.pins if p.side == "up"]
-            falling = [p for p in trial[index] for p in p.pins if p.side == "down"]
-            slots, levels = tracks(rising, falling)
-            height = levels[-1] * TRACK if slots else 0.0
+            height = heights[index] * TRACK if heights[index] is not None else 0.0
             y = max(p.top for p in rows[-1][1]) + 1.2 + height - min(p.bottom for p in trial[index])
             y = math.ceil(y / GRID) * GRID
         rows.append((items, place_row(kit, draw, items, y)))
