@@ -36,10 +36,10 @@ xwr vref vss cparasitic c=10f
 * the switch sits on the source side, so no channel charge is dumped onto the ramp when det rises
 xpg ramp_tail det_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xum ramp bias_local ramp_tail vdd sg13_lv_pmos w=2.2u l=8.8u as=0.75p ad=0.75p ps=5.08u pd=5.08u $ 19 um2, D follows the unit current only through its mismatch
-xc ramp vss cap_cmim w=3.7u l=3.7u $ 7 fF less, for the 9 fF of wiring that the drawn ramp carries
+xc ramp vss cap_cmim w=4.3u l=4.3u
 xnk1 ramp reset ramp_mid vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stacked for low leakage at ff_hot
 xnk2 ramp_mid reset vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xwm ramp vss cparasitic c=9f $ as extracted from the drawn core
+xwm ramp vss cparasitic c=2f
 
 * delay comparator
 * The tail stays on, because switching it kicked the ramp through the pair's gate by tens of mV.

@@ -291,15 +291,20 @@ printed hysteresis is negative (down to -1.8 mV). A likely cause is the delay li
 reaching the supply after dly has risen and disturbing pb through the unit gates by more than the
 detector's 1 mV of hysteresis, but no run has confirmed it. A burst overdrives the detector by tens of millivolts, so the packet benches
 are not affected, but the coupling is open. The trip level, taken at det's first rise, is not
-affected.
+affected. The threshold bench now leaves the delay line out (it loads pb only with gates), and
+its hysteresis is then positive in every sample, 0.55 to 1.41 mV over the 20 samples at each of
+tt, ss_cold and ff_hot, which points at the delay line as the source.
 
 Convergence on the threshold bench's ramp
 -----------------------------------------
 
 det's release on the slow ramp stopped ngspice with "timestep too small" in some samples, at
 first at ss_cold with gear and then at tt with trapezoidal steps, on the nodes rf or coil. The
-coil's 17 ohm alone on rf made a stiff node, and the coil is now in the bench. The rest went away
-with 100 newton iterations a step (itl4) with gear, which gives the same trip within 1 uV.
+coil's 17 ohm alone on rf made a stiff node, and the coil is now in the bench. 100 newton
+iterations a step (itl4) with gear gave the same trip within 1 uV and ran more samples, but in
+the CI run of commit 4228b69 the sweep still stopped at det's trip at tt and ss_cold, on the node
+coil. The bench now simulates the core's blocks without the delay line, whose logic sees det cross
+mid-rail slowly there, and every nominal run and all 20 samples at tt, ss_cold and ff_hot ran.
 
 Wiring of the drawn core
 ------------------------
@@ -342,6 +347,8 @@ Ramp capacitance of the drawn core
 The drawn ramp net carries about 9 fF of wiring against the schematic's 2 fF estimate, and
 removing only that wiring from an extracted netlist brought D at tt from about 3.6 us to 2.57 us.
 The ramp capacitor was cut from 4.3 um to 3.7 um square and the ramp's estimated wire load raised
-to 9 fF, which leaves D on the schematic at 2.34 us and brings the extracted core to 3.30 us at tt
-and 2.66 us at ff_hot (``signoff run signoff/core.toml``). The rest of the excess comes from the
-second stage's trip node and compare_b, which is open.
+to 9 fF. That left D on the schematic at 2.34 us and brought the extracted core to 3.30 us at tt
+and 2.66 us at ff_hot (``signoff run signoff/core.toml``). In the CI run of that change the
+delay_line bench on the schematic then stopped at ff_hot with "timestep too small" on det_p during
+the supply ramp, so the change was taken back. The excess on the extracted core, from the ramp,
+the second stage's trip node and compare_b, is open.

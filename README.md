@@ -1,6 +1,6 @@
 # Daywur
 
-Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It listens to a 13.56 MHz inductive link with no clock running, decodes an 8-bit pulse-width-coded packet and asserts wake when the packet is header 1001 followed by the node's 4-bit ID. A 1 us burst reads as 0 and a 4 us burst as 1, with 1 us gaps. The receive coil is resonated on chip, a threshold-compensated Cockcroft-Walton rectifier turns the on-off keyed carrier into a baseband pulse on det_p, and a PMOS-input detector compares det_p with a threshold that a 5-bit DAC sets on det_n. The detector output det clocks an eight-bit shift register on its falling edge, and a current-starved delay line supplies the data, so a burst longer than the delay line's delay D reads as 1. At power-up a successive-approximation search trims the threshold with the carrier off.
+Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It listens to a 13.56 MHz inductive link with no clock running, decodes an 8-bit pulse-width-coded packet and asserts wake when the packet is header 1001 followed by the node's 4-bit ID. A 1 us burst reads as 0 and a 4 us burst as 1, with 1 us gaps. The receive coil is resonated on chip, a threshold-compensated Cockcroft-Walton rectifier turns the on-off keyed carrier into a baseband pulse on det_p, and a PMOS-input detector compares det_p with a threshold that a 5-bit DAC sets on det_n. The detector output det clocks an eight-bit shift register on its falling edge, and a delay line supplies the data, so a burst longer than the delay line's delay D reads as 1. The delay line charges a capacitor from a unit current and compares it with a reference of three unit currents in rppd, so that D follows R C and not the supply or the device thresholds. At power-up a successive-approximation search trims the threshold with the carrier off. During reset and the 24 settling clocks the SAR holds its boost output high, which charges the rectifier's threshold compensation from about 18 unit currents so that it settles before the search.
 
 ```
             +------+   +-----------+  det_p  +------------------ core -----------------+
@@ -13,7 +13,9 @@ Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32
                                          \--- dec_rst_n -------->          ^ id[3:0], clear
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv devices. The calibration logic is synthesisable SystemVerilog in `rtl/sar.sv`, mapped by Yosys onto the kit's standard cells.
+Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv devices. The calibration logic is synthesisable SystemVerilog in `rtl/sar.sv`, mapped by Yosys onto the kit's standard cells. The core (bias, detector, DAC and delay line) is drawn by `layout/core.py`, a gdstk script that places the kit's PCell devices: the detector's input pair as a common-centroid cross-quad with dummies, the DAC's unit sources as a common-centroid array with the bias and delay-line units beside it, and every rppd and rhigh resistor as one serpentine.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
@@ -79,14 +81,17 @@ Packets must be spaced by at least 6.5 us of silence, because the delay line's g
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and `signoff`, the sign-off tool, on the PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with numpy and pytest, a Python with the klayout module and gdstk (`$PYTHON_EXE`), and `signoff`, the sign-off tool, on the PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the device tables, the SAR's gate netlist and its SPICE, the SAR's Icarus image for d_cosim and the packet decks, then runs the matching packet at typical and prints the decoded bits and wake |
-| `make check` | the test command: pytest, `signoff run` on every configuration in `signoff/`, the wall time of every bench, and `signoff/pending` |
+| `make check` | the test command: the layout, pytest, `signoff run` on every configuration in `signoff/` (the receiver's `daywur.toml` and the drawn core's `core.toml`), the wall and CPU time of every bench, and `signoff/pending` |
+| `make layout` | draws the core into `build/layout/core.gds` and writes the schematic that its LVS compares, without the estimated wire loads |
 | `make strong-field` | the recorded strong-field run at 200 mV and 1 V induced |
-| `make corners` | the shortest benches at ss_cold and ff_hot, outside CI |
+| `make corners` | the packet and block benches at ss_cold and ff_hot, outside CI |
+| `make crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
+| `make blocks` | the rectifier, clamp and decoder benches at the three corners, outside CI |
 
 `.ci/run` installs what the project uses and runs `make check`.
 
@@ -99,12 +104,13 @@ The tt packet bench (wake_0110) took 950 s on one thread in the CI run of commit
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: tank, rectifier, clamp, bias, detector, dac, delay_line, decoder, then core and the top `daywur` |
-| `benches/` | ngspice testbenches, one a row, the packet deck generator and the SAR's d_cosim wrapper |
+| `benches/` | ngspice testbenches, one a row, the threshold's trim search, the packet deck generator, the SAR's d_cosim wrapper and the crossings configuration |
 | `rtl/` | the SAR in SystemVerilog |
 | `flow/` | the SAR's synthesis script |
 | `daywur/` | device tables, the gate-netlist generator and the wall-time report |
 | `tests/` | pytest tests, with `cases/` for inputs written here |
-| `signoff/` | the sign-off configuration, the locked limit table and the pending list |
-| `doc/` | the design review table and the design failure notes |
+| `signoff/` | the sign-off configurations of the receiver and the core, the locked limit tables and the pending list |
+| `layout/` | the core's gdstk script |
+| `doc/` | the design review tables, the design failure notes, the crossings record and the layout plot |
 
-`model/` and `layout/` are reserved for the real-number model and the core's gdstk script, neither of which exists yet.
+`model/` is reserved for the real-number model, which does not exist yet.
