@@ -1,0 +1,88 @@
+Crossings
+=========
+
+The crossings are the corners of the specification's ranges that the three sign-off corners do
+not cover: slow devices and cold at the high supply, fast devices and hot at the low supply, and
+each device corner against the opposite passive corner. ``make crossings`` runs each block's
+shortest bench once at each of them through ``benches/crossings.toml``, outside CI. Every figure
+below comes from the schematic, from one ``make crossings`` run on the circuits of commit 4228b69,
+made on a loaded machine at low priority. In that commit the delay line's ramp capacitor was
+3.7 um square with a 9 fF wire load, which gives the same D on the schematic as the present
+4.3 um with 2 fF (2.34 against 2.35 us at tt), and the threshold bench still carried the delay
+line. The run was stopped before the last runs of the threshold bench had ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_fast_passives
+     - ff_hot_slow_passives
+   * - corner
+     - ss, 1.32 V, 0 C, passives wcs
+     - ff, 1.08 V, 70 C, passives bcs
+     - ss, 1.08 V, 0 C, passives bcs
+     - ff, 1.32 V, 70 C, passives wcs
+   * - delay D, us (row 1.6 to 3.0)
+     - 2.76
+     - 1.85
+     - 2.11
+     - 2.37
+   * - gap timer, us
+     - 5.17
+     - 2.14
+     - 3.76
+     - 2.64
+   * - rectifier x (at most 0.4)
+     - 0.205
+     - 0.280
+     - 0.326
+     - 0.192
+   * - DAC step, mV (2 to 4.8)
+     - 2.72 to 3.30
+     - 2.28 to 2.73
+     - 2.09 to 2.30
+     - 3.03 to 3.75
+   * - bias settling on a 10 us ramp, us (at most 20)
+     - 12.5
+     - 9.4
+     - **60.0, missed**
+     - 11.4
+   * - leak on nb, % of the branch (under 1)
+     - 0.00
+     - 0.32
+     - -0.43
+     - **1.02, missed**
+   * - unit current, nA
+     - 2.60
+     - 4.38
+     - 3.12
+     - 3.64
+   * - threshold above rest, mV (5 to 27)
+     - 12.9
+     - not finished in 10 minutes
+     - not finished in 10 minutes
+     - 18.4
+   * - clamp leak at 60 mV, pA
+     - 0.063
+     - 16.6
+     - 0.063
+     - 16.6
+   * - det_p at 1 V induced, mV (under 1000)
+     - 869
+     - 649
+     - 749
+     - 672
+   * - decoder bench
+     - stopped, timestep too small on pb
+     - stopped, timestep too small on pb
+     - no operating point
+     - every bit read
+
+Three results need work, and each stands in the pending list. At ss_cold_fast_passives the
+startup bench printed a settling time of 60.0 us, against 20 us. Its cause is not found yet. At ff_hot_slow_passives the K stack's gate tunnelling feeds 1.02% of
+the nb branch, just over the 1% rule. The decoder bench stopped at three of the four crossings,
+and the threshold bench did not finish at two of them, which is the same convergence weakness met
+on the threshold bench at the sign-off corners. The printed hysteresis at ff_hot_slow_passives
+(-1.6 mV) is the detector's release by the delay line, noted in the design failure notes.

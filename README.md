@@ -19,49 +19,45 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout), simulated in ngspice by `signoff run signoff/daywur.toml` in the CI run of commit e175d45 on a clean clone. The core is not drawn yet, so no figure comes from an extracted layout, although several rows of the specification ask for one. The model is not built yet, so none comes from the model. The table sums up what that run's `signoff run` printed for each row.
+Every figure below comes from the schematic (junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/daywur.toml` in the CI run of commit ab40138 on a clean clone, unless a row names another run. The core is drawn, DRC clean and LVS matched (`signoff run signoff/core.toml` in the same CI run), but its extracted netlist misses the core_delay row, so the receiver's rows still simulate the core's blocks as schematics. No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110_tt | wake at least 1 | 1, received 10010110 | tt | met |
-| wake_0111_tt | wake at most 0 | 0, received 10010111 | tt | met |
-| wake_1110_tt | wake at most 0 | 0, received 10011110 | tt | met |
-| wake_0100_tt (the project's own) | wake at most 0 | 0, received 10010100 | tt | met |
-| wake_0110 | wake at least 1 | 1 at tt and ff_hot, no value at ss_cold (det never rises) | every corner | not measured, pending |
-| wake_0111 | wake at most 0 | 0 at tt and ff_hot, no value at ss_cold (det never rises) | every corner | not measured, pending |
-| wake_1110 | wake at most 0 | 0 at tt and ff_hot (ff_hot misreads one bit), no value at ss_cold | every corner | not measured, pending |
-| idle_power | at most 500 nW | 174.7 nW, inside the 250 nW design sum (`signoff sim signoff/daywur.toml idle --corner tt` on the benches of commit 155560d, 14 minutes, because the CI run of e175d45 timed out on this bench) | tt | met |
-| noise | at most 1000 uV rms | 687 (ff_hot), 543 (tt), 489 (ss_cold) | every corner | met |
-| threshold | 5 to 27 mV | 12.9 at ss_cold, no trip measured at tt and ff_hot | every corner | not measured, pending |
-| threshold_mismatch | 5 to 27 mV | no trip measured in most of the 20 samples | tt, 20 samples | not measured, pending |
-| dac_step_min | at least 2 mV | 2.48 (ss_cold), 2.55 (tt), 3.47 (ff_hot) | every corner | met |
-| dac_step_max | at most 4.8 mV | 3.98 (ff_hot), 3.39 (tt), 3.58 (ss_cold) | every corner | met |
-| delay | 1.6 to 3.0 us | 1.19 (ff_hot), 2.25 (tt), 2.92 (ss_cold) | every corner | not met, pending |
+| wake_0110 | wake at least 1 | 1, received 10010110 at every corner, decode margin 0.42 (ff_hot) to 1.24 us (ss_cold) | every corner | met, schematic |
+| wake_0111 | wake at most 0 | 0, received 10010111 at every corner | every corner | met, schematic |
+| wake_1110 | wake at most 0 | 0, received 10011110 at every corner | every corner | met, schematic |
+| wake_0100_tt (the project's own) | wake at most 0 | 0 | tt | met |
+| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0, every packet received right, margin at least 0.87 us | every corner | met, schematic |
+| idle_power | at most 500 nW | 201.6 nW, inside the 250 nW design sum | tt | met |
+| noise | at most 1000 uV rms | 549 (tt), 506 (ss_cold); no operating point at ff_hot | every corner | open, pending |
+| threshold | 5 to 27 mV | 11.9 (ff_hot) to 12.8 (ss_cold), 12.2 at tt | every corner | met |
+| threshold_mismatch | 5 to 27 mV | 11.2 to 18.8 mV over 20 samples | tt, 20 samples | met |
+| dac_step_min | at least 2 mV | 2.31 (ff_hot), 2.83 (tt), 2.78 (ss_cold) | every corner | met |
+| dac_step_max | at most 4.8 mV | 3.19 (ss_cold), 3.12 (tt), 2.70 (ff_hot) | every corner | met |
+| delay | 1.6 to 3.0 us | 2.35 (tt), 2.72 (ss_cold), 1.90 (ff_hot) | every corner | met, schematic |
+| core_delay | 1.6 to 3.0 us | 3.64 (tt), 2.93 (ff_hot), no value at ss_cold (timestep too small) | every corner, extracted core | not met, pending |
 | calibration_time | at most 100 us | 55.3 to 55.5 | every corner | met |
 | calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner | met |
-| bias_startup | at most 20 us | 20.7 (tt, 10 us ramp), 87 (ff_hot, 1 ms ramp) | every corner, both ramps | not met, pending |
-| model_width | at most 10% | no model yet | every corner | pending |
-| decode_14mv_0110 (stretch) | wake at least 1 | 1 at tt, 0 at ff_hot, no value at ss_cold | every corner | printed |
-| decode_14mv_0111, decode_14mv_1110 (stretch) | wake at most 0 | 0 at tt and ff_hot, no value at ss_cold | every corner | printed |
-| logic and flow rows | | not built yet | tt | pending |
+| bias_startup | at most 20 us | at most 11.7 on the 10 us ramp, settled before the supply crossing on the 1 ms ramp | every corner, both ramps | met |
+| model_width, logic and flow rows | | not built yet | | pending |
 
-The rows that are not met yet, and every part that is not built yet, are listed in `signoff/pending` with their reasons. Two findings stand behind the packet rows. At ss_cold det never rises during a packet, so no packet is decoded and those runs give no value. At ff_hot the packet 1001 1110 was received as 1001 1010, which still gives no wake but is a wrong decode. Both stand with the corner work that comes next.
+The packet benches print per-bit figures. In the CI run of commit 4228b69, whose circuits differ from ab40138 only in an equal split of the ramp's capacitance, D ranged over 2.29 to 2.36 us at tt, 2.67 to 2.72 us at ss_cold and 1.87 to 1.90 us at ff_hot. The shortest det low time in a 1 us gap was 0.45 us at tt and 0.56 to 0.60 us at the other corners, under the 0.55 us of the decision-timing budget at tt, although every bit was read right.
 
-The front end's own benches print figures that no row holds. They are run by `make blocks`, outside CI.
+The drawn core is 194.5 um by 249.3 um (48,487 um2). Its delay on the extracted netlist is longer than on the schematic because the wiring of the delay line's nA nodes (the comparator's trip node 13 fF, compare_b 18 fF, the ramp 9 fF) is far above the schematic's estimates. The design failure notes give the attempts.
+
+The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| rectifier x (trip swing over steady swing, 20 mV induced) | 0.27 | 0.28 | 0.48 |
-| rectifier rise, us | 0.19 | 0.16 | 0.21 |
-| rectifier fall, us | 0.26 | 0.23 | 0.16 |
-| det_p steady, mV | 48.9 | 47.0 | 27.0 |
-| det_p ripple peak to peak, mV | 94.7 | 70 | 62 |
-| rf peak at 20 mV induced, mV | 119 | 109 | 96 |
-| clamp leakage at det_p = 60 mV, pA | 0.20 | 0.003 | 16.6 |
-| det_p peak at 1 V induced, mV | 768 | 864 | 651 |
-| rf peak at 1 V induced, V | 1.02 | 1.09 | 0.93 |
+| rectifier x (trip swing over steady swing, 20 mV induced) | 0.213 | 0.204 | 0.294 |
+| rectifier time constant R_bleed (C_out + C_pump/3), us | 0.195 | 0.102 | 0.288 |
+| rectifier fall from the envelope to the trip level, us | 0.360 | 0.289 | 0.347 |
+| det_p steady, mV | 69.2 | 61.0 | 39.7 |
+| replica node against its final level at the end of settling, mV | 1.24 | 0.14 | 3.26 |
+| clamp leakage at det_p = 60 mV, pA | | 0.063 | 16.6 |
+| det_p peak at 1 V induced, mV | | 781 | 649 |
 
-The tt rectifier figures come from `signoff sim signoff/daywur.toml rectifier --corner tt` with the detector as its load. The other rectifier figures and all clamp figures come from the same decks run through a private configuration while det_p was still loaded by a 50 fF stand-in for the detector, so they will move a little when `make blocks` is run again.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ## Ports
 
@@ -97,7 +93,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The tt packet bench (wake_0110) took 950 s on one thread in the CI run of commit e175d45, with eight runs side by side on the project's 8-core machine, at reltol 1e-5 (the design failure notes say why). The packet runs took 12 to 17 minutes each, and 24,800 s of single-thread run time were spent in all. That CI run took 63 minutes and ended in SIGNOFF FAIL, because the idle bench ran past its 20-minute limit (its entry in the wall-time list shows only up to its log's last write, 5.5 s). The idle bench now runs at reltol 1e-4 with a 60-minute limit, and the packet benches have a 45-minute limit. No whole CI run has been made of that change, so the CI time after it is not measured yet. It is above the 30 minutes that the specification aims at.
+The packet and decoder benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search, so a sample costs about 25 CPU-seconds instead of a 400 s calibration.
+
+The CI run of commit ab40138 on a clean clone took 2,140 s (36 minutes) on the 8-core machine and spent 13,082 CPU-seconds (218 CPU-minutes) in its benches, as its wall-time report printed. That is over the 200 CPU-minutes and 30 minutes of the budget, and stands in the pending list. The 21 packet runs take 7 to 9 CPU-minutes each and are most of it.
 
 ## Layout of the repository
 
