@@ -31,6 +31,15 @@ OPTIONS = [
     ".option reltol=1e-4 chgtol=1e-16 method=trap",
 ]
 
+# The decoder bench clocks the register on every bit with no carrier to hide it, and there
+# trapezoidal steps flipped the wake flip-flop with no clock edge; gear at the same tolerances reads
+# every bit, in about twice the time.
+DECODER_OPTIONS = [
+    "* Gear steps with a charge tolerance under a flip-flop's stored charge: trapezoidal steps",
+    "* flipped the wake flip-flop with no clock edge in this bench.",
+    ".option reltol=1e-4 chgtol=1e-16 method=gear",
+]
+
 
 def pin_lines(pins):
     """Host pins tied through 1 kohm, with the pin's own load."""
@@ -270,7 +279,7 @@ def decoder_deck():
         "xline det pb dly gap vdd 0 delay_line",
         "xdecoder det dly gap id3 id2 id1 id0 clear dec_rst_n wake vdd 0 decoder",
         "",
-        *OPTIONS,
+        *DECODER_OPTIONS,
         ".control",
         "save vdd det dly gap wake",
         f"tran 20n {stop:.3f}u 0 100n",

@@ -2,7 +2,8 @@ Design failure notes
 ====================
 
 Each note gives what failed, the cause and the fix, or says that the failure is still open. Every
-figure here comes from the schematic in ngspice, never from a layout or the model. A note names
+figure here comes from the schematic in ngspice unless the note names the extracted core, and
+none comes from the model. A note names
 its run: a `signoff sim` of a project bench, a probe deck run the same way from a private
 configuration under build/, or the CI run of commit e175d45.
 
@@ -350,5 +351,71 @@ The ramp capacitor was cut from 4.3 um to 3.7 um square and the ramp's estimated
 to 9 fF. That left D on the schematic at 2.34 us and brought the extracted core to 3.30 us at tt
 and 2.66 us at ff_hot (``signoff run signoff/core.toml``). In the CI run of that change the
 delay_line bench on the schematic then stopped at ff_hot with "timestep too small" on det_p during
-the supply ramp, so the change was taken back. The excess on the extracted core, from the ramp,
-the second stage's trip node and compare_b, is open.
+the supply ramp, so the change was taken back. The excess on the extracted core came from the
+comparator, and the next note gives its fix.
+
+Delay-line comparator slowed by the drawn wiring
+------------------------------------------------
+
+The diode-loaded comparator put D at 3.3 us at tt once the schematic carried the drawn core's
+wire loads (trip 13 fF, compare_b 18 fF, ramp 9 fF), against 3.64 us extracted. Its probes
+(hand runs of the delay_line bench's deck at tt with the trial delay line in place of the
+schematic one) showed why: the ramp crossed vref 1.55 us after det rose, and dly rose 1.8 us
+later. compare_b carried the diode and four 1.6 um2 copies, so the pair's current had to charge
+tens of fF before the copies moved, and the trip node then slewed 0.6 V on a few nA. The lag
+grew as 1/I, so the corners spread far more than R C does. The ramp itself was mostly the
+pair's gate and the wiring: the 28 fF capacitor was under half of it, so D followed the devices.
+
+The comparator became a PMOS pair with a mirror load and a common-source second stage (an nmos of
+0.3 um2 on compare_b), with eight units in its tail. The reference went from three to six units,
+so the ramp crosses vref near 75 mV/us, and four ramp units charge a capacitor of 92 fF, about
+three quarters of the ramp. On the same hand runs the lag came down from 0.87 to 0.47 us at
+ss_cold, and D to 1.76 / 2.18 / 2.62 us at ff_hot / tt / ss_cold with the estimated wire loads.
+The extracted core gives 1.89 us at ff_hot and 2.29 us at tt (``signoff run signoff/core.toml``
+at reltol 1e-5), and 2.71 us at ss_cold at reltol 1e-4 with chgtol 1e-16 (the run deck of that
+configuration, by hand), where reltol 1e-5 stopped with timestep too small as det rose. The
+configuration of the core runs at reltol 1e-4 and chgtol 1e-16.
+
+On the way:
+
+- With the mirror load, a ramp far above vref turns the ramp side off. The tail then climbs to
+  0.86 V, the reference side's channel goes strong, and the next det edge pulled vref down by
+  45 mV, which its 20 us time constant held for the next burst. Cascodes with their gates on vss
+  hold the pair's drains, and each ramp now stops once its comparator has tripped.
+- A ramp stopped and left floating gave the operating point no solution: the noise, decoder and
+  rectifier decks, which start at full supply, stopped in gmin and source stepping. Each ramp is
+  now reset once its output rises, and a keeper on trip and on gap_trip holds the output until det
+  changes.
+- The keepers at 0.15 um by 1 um leaked enough at ff_hot to pull gap_trip down against its one
+  unit, and the gap came at 1.68 us instead of 3.0 us. At 8 um long they do not.
+- Two unit currents of the comparator's tail left the first stage's output to slew 0.27 V on a
+  few nA at ss_cold. Eight units cost about 20 nA of idle current at tt, which the idle row carries.
+
+Operating point of the extracted core
+-------------------------------------
+
+With the extracted core in place of the schematic blocks, every deck that starts at full supply
+failed its operating point: gmin stepping and source stepping both fail (with debugging on, the
+first Newton step gives NaN), and the transient operating point that follows reaches a state that
+depends on the capacitances (vref 0.194 V with them, 0.151 V without them and on the schematic,
+in an operating-point deck of the core alone at tt). The noise deck stopped there, the threshold
+bench's two runs of one sample differed at code 0 so its check that the mismatch was kept failed,
+and the rectifier's trim search ended at code 0. Resistors without bends and junction areas on
+the dummies did not change it; gmin 1e-10, rshunt, KLU, more iterations and pivot tolerances did
+not either. The same core as schematic solves at once. The packet deck at tt on the extracted core
+reached cal_done at 64.5 us and then held det high for 28 us from the first burst (``signoff sim``
+of wake_0110 with the core extracted). The receiver's configuration therefore stays on the
+schematic blocks, and the extracted core is simulated in its own configuration. This is open.
+
+Flip-flop upset in the decoder bench
+------------------------------------
+
+With the revised delay line the decoder bench read a match in the middle of the second packet at
+tt: wake rose at 44.02 us with no clock edge, 2 us after det rose and just before dly rose, and
+fell at the next clock (a copy of the bench's run deck with gap and the gap timer saved). The
+register had been cleared by the gap timer 3.5 us after the first packet, as intended. The bench
+ran trapezoidal steps at reltol 1e-4, which read every bit with the earlier delay line; the wake
+flip-flop changing state with no clock edge pointed at the integration, not at the logic. The same
+run deck on gear steps at reltol 1e-4 and chgtol 1e-16 read wake_match 1, wake_after_clear 0 and
+wake_joined 0 in 410 s, against 200 s on trapezoidal steps. The decoder bench now runs on gear; the
+packet decks keep trapezoidal steps, where the carrier holds the step short.

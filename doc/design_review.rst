@@ -173,8 +173,10 @@ are run.
        threshold and the capacitor together.
      - serious
      - The ramp is compared with a reference of unit currents in rppd, so D = k R C.
-     - delay row at every corner, ``make crossings``, and a 20-sample mismatch run of the
-       ``delay_line`` bench.
+     - delay row at every corner on the schematic, core_delay at every corner on the extracted
+       core (``signoff/core.toml``). ``make crossings`` and the 20-sample mismatch run of the
+       ``delay_line`` bench were recorded with the earlier, diode-loaded comparator and are not
+       run again with the revised one.
    * - B5
      - bias_startup, 20.7 us on a 10 us ramp at tt and 87 us on a 1 ms ramp at ff_hot, because
        the capacitor kick gives almost nothing on a slow ramp.
@@ -212,8 +214,12 @@ Review of the revision
      - A comparator against the bias resistor's 52 mV has 0.8 us of delay spread at 3 sigma,
        and a 0.2 V rppd reference would take about 80 us to settle.
      - serious
-     - A reference near 0.1 V from two units and an input pair of about 10 um2 per device.
-     - ``delay_line`` bench at every corner and the crossings, and its mismatch run.
+     - Built as a reference of six units in one 15,000 um rppd serpentine (near 0.15 V at tt,
+       settled before calibration ends), compared by a pair of 10 um2 devices with a mirror
+       load, cascodes and a common-source second stage. A diode-loaded comparator with a
+       75 mV reference lagged the ramp by up to 2.2 us on the drawn core (design failure notes).
+     - ``delay_line`` bench at every corner on the schematic and on the extracted core. The
+       crossings and the mismatch run are as B4.
    * - C2
      - The unit current cancels from D only while the ramp source matches the reference units.
        Small units give 10.5% of D at 3 sigma.

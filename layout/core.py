@@ -30,18 +30,31 @@ TAP_EVERY = 18.0
 RESISTOR_HEIGHT = 70.0
 DAC_X = 60.0
 READY_X = 150.0
+GAP_END = 94.0
 
 # loads under the pair, then the output stage under its pmos, so that out and c stay a few um long
 DETECTOR_NMOS = ["xdet.xla1", "xdet.xla2", "xdet.xxa1", "xdet.xxb1", "xdet.xlb1", "xdet.xlb2",
                  "xdet.xoa1", "xdet.xin", "xdet.xinv.n", "xdet.xob1"]
 DETECTOR_PMOS = ["xdet.xmo1", "xdet.xip", "xdet.xinv.p", "xdet.xmc1"]
 
-DELAY_PMOS = ["xdly.xpi", "xdly.xpl", "xdly.xpr1", "xdly.xpr2", "xdly.xpg", "xdly.xur1", "xdly.xum", "xdly.xca",
-              "xdly.xur2", "xdly.xur3", "xdly.xct1", "xdly.xct2", "xdly.xcb"]
+# The gap timer comes first, over its capacitor, then the ramp sources between reference units
+# with the pair, its cascodes and the second stage beside them, so that the nA nets stay short.
+GAP_PMOS = ["xdly.xpggs", "xdly.xpgg", "xdly.xugm", "xdly.xga", "xdly.xgca", "xdly.xgcb", "xdly.xgb", "xdly.xgt1",
+            "xdly.xgt2", "xdly.xgsw", "xdly.xgsp", "xdly.xgsr", "xdly.xpgo1", "xdly.xpgo2"]
+DELAY_PMOS = (["xdly.xpi", "xdly.xpl", "xdly.xpr1", "xdly.xpr2"] + GAP_PMOS
+              + ["xdly.xpgd", "xdly.xpg", "xdly.xum1", "xdly.xur1", "xdly.xum2", "xdly.xca", "xdly.xcca", "xdly.xccb",
+                 "xdly.xcb", "xdly.xsp1", "xdly.xsw", "xdly.xsp2", "xdly.xsr1", "xdly.xsr2", "xdly.xpo1", "xdly.xpo2",
+                 "xdly.xum3", "xdly.xur2", "xdly.xum4", "xdly.xur3", "xdly.xur4", "xdly.xur5", "xdly.xur6"]
+              + [f"xdly.xct{i}" for i in range(1, 9)])
 
-# the compare_b diode between its four copies
-DELAY_NMOS = ["xdly.xni", "xdly.xnl", "xdly.xnr1", "xdly.xnr2", "xdly.xnk1", "xdly.xnk2", "xdly.xma", "xdly.xsf",
-              "xdly.xsn1", "xdly.xsn2", "xdly.xmb", "xdly.xsn3", "xdly.xsn4"]
+# each mirror and second stage under its cascodes
+DELAY_NMOS = ["xdly.xni", "xdly.xnl", "xdly.xnr1", "xdly.xnr2", "xdly.xngk1", "xdly.xngk2", "xdly.xgma",
+              "xdly.xgmb", "xdly.xgsn", "xdly.xngo1", "xdly.xngo2", "xdly.xngh1", "xdly.xngh2", "xdly.xgsk",
+              "xdly.xnk1", "xdly.xnk2", "xdly.xnd1", "xdly.xnd2", "xdly.xsf", {"kind": "space", "x": GAP_END},
+              "xdly.xma", "xdly.xmb", "xdly.xsn", "xdly.xno1", "xdly.xno2", "xdly.xsk"]
+
+# capacitors in the order of the devices above them
+CAPS = ["xdly.xcg", "xdly.xc", "xdly.xcl"]
 
 # turned over, gate side up, so that out meets in one channel between the two detector rows
 MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p"]
@@ -390,8 +403,10 @@ def input_quad(by_name):
 
 
 def in_order(devices, names):
-    rank = {name: index for index, name in enumerate(names)}
-    return sorted(devices, key=lambda d: rank.get(d["name"], len(rank)))
+    # names in order, then the rest in netlist order; a space entry holds the next device at its x
+    by_name = {d["name"]: d for d in devices}
+    ordered = [dict(n) if isinstance(n, dict) else by_name.pop(n) for n in names if isinstance(n, dict) or n in by_name]
+    return ordered + [d for d in devices if d["name"] in by_name]
 
 
 def floorplan(devices):
@@ -436,8 +451,9 @@ def floorplan(devices):
         *pmos_rows,
         switch_row,
         delay_pmos,
-        [dict(d, mirror=not d["mirror"]) for d in in_order([d for d in delay if d["kind"] == "nmos"], DELAY_NMOS)],
-        [d for d in rest if d["kind"] == "cmim"] + [d for d in rest if d["kind"] in ("rppd", "rhigh")],
+        [d if d["kind"] == "space" else dict(d, mirror=not d["mirror"])
+         for d in in_order([d for d in delay if d["kind"] == "nmos"], DELAY_NMOS)],
+        in_order([d for d in rest if d["kind"] == "cmim"], CAPS) + [d for d in rest if d["kind"] in ("rppd", "rhigh")],
     ]
 
 
