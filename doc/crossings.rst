@@ -86,3 +86,45 @@ the nb branch, just over the 1% rule. The decoder bench stopped at three of the 
 and the threshold bench did not finish at two of them, which is the same convergence weakness met
 on the threshold bench at the sign-off corners. The printed hysteresis at ff_hot_slow_passives
 (-1.6 mV) is the detector's release by the delay line, noted in the design failure notes.
+
+Delay line with the revised comparator
+--------------------------------------
+
+The delay line's comparator was later rebuilt (a mirror-loaded pair with cascodes and a
+common-source second stage against six reference units; see the design failure notes). Its bench
+was run again at the four crossings on the circuits of commit 9fce669, by ``signoff sim
+benches/crossings.toml delay_line --corner C`` for each crossing, on the schematic. The other
+benches of the table above were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_fast_passives
+     - ff_hot_slow_passives
+   * - delay D, us (row 1.6 to 3.0)
+     - 2.62
+     - 1.76
+     - 1.91
+     - 2.41
+   * - D after a 1 us gap, us
+     - 2.53
+     - 1.74
+     - 1.87
+     - 2.37
+   * - gap timer, us
+     - 5.14
+     - 3.03
+     - 3.78
+     - 3.83
+
+Mismatch of the delay line
+--------------------------
+
+The delay_line bench over 20 mismatch samples at tt, on the schematic of commit 9fce669, from a
+private configuration under build/ that runs the bench with samples = 20 (``signoff sim`` of that
+configuration, outside CI): D 2.07 to 2.35 us with a standard deviation of 0.068 us, D after a 1 us
+gap 2.02 to 2.30 us, and the gap timer 3.78 to 4.47 us. The earlier, diode-loaded comparator gave
+2.14 to 2.62 us with a standard deviation of 0.12 us.

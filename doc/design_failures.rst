@@ -371,9 +371,9 @@ The comparator became a PMOS pair with a mirror load and a common-source second 
 so the ramp crosses vref near 75 mV/us, and four ramp units charge a capacitor of 92 fF, about
 three quarters of the ramp. On the same hand runs the lag came down from 0.87 to 0.47 us at
 ss_cold, and D to 1.76 / 2.18 / 2.62 us at ff_hot / tt / ss_cold with the estimated wire loads.
-The extracted core gives 1.89 us at ff_hot and 2.29 us at tt (``signoff run signoff/core.toml``
-at reltol 1e-5), and 2.71 us at ss_cold at reltol 1e-4 with chgtol 1e-16 (the run deck of that
-configuration, by hand), where reltol 1e-5 stopped with timestep too small as det rose. The
+The extracted core gives 1.89 / 2.29 / 2.71 us at ff_hot / tt / ss_cold (``signoff run
+signoff/core.toml`` at reltol 1e-4 and chgtol 1e-16). At reltol 1e-5 the ss_cold run stopped with
+timestep too small as det rose, while ff_hot and tt gave the same figures within 1 ns, so the
 configuration of the core runs at reltol 1e-4 and chgtol 1e-16.
 
 On the way:

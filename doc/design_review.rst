@@ -101,9 +101,10 @@ Second review
        about 2 D, the shift register is held reset. Packets must be spaced by more than the
        gap time.
      - ``decoder`` bench: a matching packet, clear, then two packets 7 us apart whose joined bits
-       match. At tt wake rose on the first and stayed low on the pair, with a peak of
-       0.55 mV (``signoff sim`` of the decoder bench, schematic). The model's random
-       stream without clears is later work.
+       match. With the revised delay line, at tt, wake rose on the first and stayed low on the
+       pair, with a peak of 0.54 mV (a copy of the decoder bench's run deck on gear steps, the
+       steps the bench now takes; schematic). The gap timer set 3.5 us after the first packet.
+       The model's random stream without clears is later work.
    * - 2
      - Input hysteresis inside one DAC step makes a code in the hysteresis band keep det's
        previous state, so the re-test at result and result + 1 fails on good chips.
@@ -174,9 +175,9 @@ are run.
      - serious
      - The ramp is compared with a reference of unit currents in rppd, so D = k R C.
      - delay row at every corner on the schematic, core_delay at every corner on the extracted
-       core (``signoff/core.toml``). ``make crossings`` and the 20-sample mismatch run of the
-       ``delay_line`` bench were recorded with the earlier, diode-loaded comparator and are not
-       run again with the revised one.
+       core (``signoff/core.toml``), the ``delay_line`` bench at the four crossings (1.76 to
+       2.62 us) and its 20-sample mismatch run at tt (2.07 to 2.35 us, sigma 0.068 us), both
+       recorded in doc/crossings.rst.
    * - B5
      - bias_startup, 20.7 us on a 10 us ramp at tt and 87 us on a 1 ms ramp at ff_hot, because
        the capacitor kick gives almost nothing on a slow ramp.

@@ -1,6 +1,6 @@
 # Daywur
 
-Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It listens to a 13.56 MHz inductive link with no clock running, decodes an 8-bit pulse-width-coded packet and asserts wake when the packet is header 1001 followed by the node's 4-bit ID. A 1 us burst reads as 0 and a 4 us burst as 1, with 1 us gaps. The receive coil is resonated on chip, a threshold-compensated Cockcroft-Walton rectifier turns the on-off keyed carrier into a baseband pulse on det_p, and a PMOS-input detector compares det_p with a threshold that a 5-bit DAC sets on det_n. The detector output det clocks an eight-bit shift register on its falling edge, and a delay line supplies the data, so a burst longer than the delay line's delay D reads as 1. The delay line charges a capacitor from a unit current and compares it with a reference of three unit currents in rppd, so that D follows R C and not the supply or the device thresholds. At power-up a successive-approximation search trims the threshold with the carrier off. During reset and the 24 settling clocks the SAR holds its boost output high, which charges the rectifier's threshold compensation from about 18 unit currents so that it settles before the search.
+Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It listens to a 13.56 MHz inductive link with no clock running, decodes an 8-bit pulse-width-coded packet and asserts wake when the packet is header 1001 followed by the node's 4-bit ID. A 1 us burst reads as 0 and a 4 us burst as 1, with 1 us gaps. The receive coil is resonated on chip, a threshold-compensated Cockcroft-Walton rectifier turns the on-off keyed carrier into a baseband pulse on det_p, and a PMOS-input detector compares det_p with a threshold that a 5-bit DAC sets on det_n. The detector output det clocks an eight-bit shift register on its falling edge, and a delay line supplies the data, so a burst longer than the delay line's delay D reads as 1. The delay line charges a capacitor from four unit currents and compares it with a reference of six unit currents in rppd, through a PMOS pair with a mirror load and a common-source second stage, so that D follows R C and not the supply or the device thresholds. At power-up a successive-approximation search trims the threshold with the carrier off. During reset and the 24 settling clocks the SAR holds its boost output high, which charges the rectifier's threshold compensation from about 18 unit currents so that it settles before the search.
 
 ```
             +------+   +-----------+  det_p  +------------------ core -----------------+
@@ -19,31 +19,31 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/daywur.toml` in the CI run of commit ab40138 on a clean clone, unless a row names another run. The core is drawn, DRC clean and LVS matched (`signoff run signoff/core.toml` in the same CI run), but its extracted netlist misses the core_delay row, so the receiver's rows still simulate the core's blocks as schematics. No figure here comes from the model, which is not built yet.
+Every figure below comes from the schematic (junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/daywur.toml` in the CI run of commit 9fce669 on a clean clone, unless a row names another run. The core is drawn, DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run). The receiver's rows still simulate the core's blocks as schematics, because the extracted core finds no operating point at full supply (design failure notes, and the pending list). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110 | wake at least 1 | 1, received 10010110 at every corner, decode margin 0.42 (ff_hot) to 1.24 us (ss_cold) | every corner | met, schematic |
+| wake_0110 | wake at least 1 | 1, received 10010110 at every corner, decode margin 0.23 (ff_hot), 0.48 (tt), 1.04 us (ss_cold) | every corner | met, schematic |
 | wake_0111 | wake at most 0 | 0, received 10010111 at every corner | every corner | met, schematic |
 | wake_1110 | wake at most 0 | 0, received 10011110 at every corner | every corner | met, schematic |
 | wake_0100_tt (the project's own) | wake at most 0 | 0 | tt | met |
-| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0, every packet received right, margin at least 0.87 us | every corner | met, schematic |
-| idle_power | at most 500 nW | 201.6 nW, inside the 250 nW design sum | tt | met |
-| noise | at most 1000 uV rms | 549 (tt), 506 (ss_cold); no operating point at ff_hot | every corner | open, pending |
-| threshold | 5 to 27 mV | 11.9 (ff_hot) to 12.8 (ss_cold), 12.2 at tt | every corner | met |
+| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0, every packet received right, margin at least 0.75 us | every corner | met, schematic |
+| idle_power | at most 500 nW | 245.4 nW, inside the 250 nW design sum | tt | met |
+| noise | at most 1000 uV rms | 545.7 (tt), 501.9 (ss_cold); no operating point at ff_hot | every corner | open, pending |
+| threshold | 5 to 27 mV | 11.9 (ff_hot) to 12.8 (ss_cold) | every corner | met |
 | threshold_mismatch | 5 to 27 mV | 11.2 to 18.8 mV over 20 samples | tt, 20 samples | met |
 | dac_step_min | at least 2 mV | 2.31 (ff_hot), 2.83 (tt), 2.78 (ss_cold) | every corner | met |
 | dac_step_max | at most 4.8 mV | 3.19 (ss_cold), 3.12 (tt), 2.70 (ff_hot) | every corner | met |
-| delay | 1.6 to 3.0 us | 2.35 (tt), 2.72 (ss_cold), 1.90 (ff_hot) | every corner | met, schematic |
-| core_delay | 1.6 to 3.0 us | 3.64 (tt), 2.93 (ff_hot), no value at ss_cold (timestep too small) | every corner, extracted core | not met, pending |
+| delay | 1.6 to 3.0 us | 2.18 (tt), 2.62 (ss_cold), 1.76 (ff_hot) | every corner | met, schematic |
+| core_delay | 1.6 to 3.0 us | 2.29 (tt), 2.71 (ss_cold), 1.89 (ff_hot) | every corner, extracted core | met |
 | calibration_time | at most 100 us | 55.3 to 55.5 | every corner | met |
 | calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner | met |
-| bias_startup | at most 20 us | at most 11.7 on the 10 us ramp, settled before the supply crossing on the 1 ms ramp | every corner, both ramps | met |
+| bias_startup | at most 20 us | at most 15.4 on the 10 us ramp, settled before the supply crossing on the 1 ms ramp | every corner, both ramps | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The packet benches print per-bit figures. In the CI run of commit 4228b69, whose circuits differ from ab40138 only in an equal split of the ramp's capacitance, D ranged over 2.29 to 2.36 us at tt, 2.67 to 2.72 us at ss_cold and 1.87 to 1.90 us at ff_hot. The shortest det low time in a 1 us gap was 0.45 us at tt and 0.56 to 0.60 us at the other corners, under the 0.55 us of the decision-timing budget at tt, although every bit was read right.
+The packet benches print per-bit figures. D ranged over 2.07 to 2.17 us at tt, 2.50 to 2.59 us at ss_cold and 1.69 to 1.76 us at ff_hot. The decode margin at ff_hot, 0.22 to 0.26 us, is under the 0.3 us that the plan's delay budget carries, and stands in the pending list. The shortest det low time in a 1 us gap was 0.42 us at tt and 0.54 to 0.55 us at the other corners, under the 0.55 us of the decision-timing budget, although every bit was read right.
 
-The drawn core is 194.5 um by 249.3 um (48,487 um2). Its delay on the extracted netlist is longer than on the schematic because the wiring of the delay line's nA nodes (the comparator's trip node 13 fF, compare_b 18 fF, the ramp 9 fF) is far above the schematic's estimates. The design failure notes give the attempts.
+The drawn core is 263.3 um by 250.5 um. On the extracted netlist the delay line's comparator nodes carry 4 to 8 fF (compare_b 4.1 fF, trip 7.8 fF), and its ramp 23 fF beside a 92 fF capacitor. `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
 The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
 
@@ -57,7 +57,7 @@ The front end's own benches print figures that no row holds. From `signoff sim s
 | clamp leakage at det_p = 60 mV, pA | | 0.063 | 16.6 |
 | det_p peak at 1 V induced, mV | | 781 | 649 |
 
-The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run with the earlier, diode-loaded delay-line comparator; with the revised one only the delay line's bench was run again (D 1.76 to 2.62 us). The same file records the delay line's 20-sample mismatch run at tt: D 2.07 to 2.35 us, standard deviation 0.068 us.
 
 ## Ports
 
@@ -93,9 +93,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The packet and decoder benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search, so a sample costs about 25 CPU-seconds instead of a 400 s calibration.
+The packet benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search, so a sample costs about 25 CPU-seconds instead of a 400 s calibration.
 
-The CI run of commit ab40138 on a clean clone took 2,140 s (36 minutes) on the 8-core machine and spent 13,082 CPU-seconds (218 CPU-minutes) in its benches, as its wall-time report printed. That is over the 200 CPU-minutes and 30 minutes of the budget, and stands in the pending list. The 21 packet runs take 7 to 9 CPU-minutes each and are most of it.
+The CI run of commit 9fce669 on a clean clone took 2,159 s (36 minutes) on the 8-core machine and spent 12,010 CPU-seconds (200 CPU-minutes) in the receiver's benches, as its wall-time report printed; the report does not count the drawn core's configuration, whose delay runs, extraction and two planted faults took about 6 minutes of the wall time. That is over the 200 CPU-minutes and 30 minutes of the budget, and stands in the pending list. The 21 packet runs take 7 to 9 CPU-minutes each and are most of it.
 
 ## Layout of the repository
 
