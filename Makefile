@@ -104,8 +104,12 @@ CORE_BLOCKS := circuits/core.sp circuits/bias.sp circuits/detector.sp circuits/d
 
 layout: build/layout/core.gds build/layout/core_lvs.sp
 
+# The kit's PCell library writes each module's preprocessed copy under a fixed name in TMPDIR and
+# deletes it after the import, so two layouts built at once (the planted faults are) each get
+# their own TMPDIR.
 build/layout/core.gds: layout/core.py $(CORE_BLOCKS)
-	$(PYTHON_EXE) layout/core.py --out $@ --delay-line $(DELAY_LINE)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/core.py --out $@ --delay-line $(DELAY_LINE); \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 build/layout/core_lvs.sp: $(CORE_BLOCKS)
 	mkdir -p build/layout

@@ -325,6 +325,11 @@ The first drawings of the core (layout/core.py) met these faults, each found wit
   segment length from the kit model's length formula.
 - Two instances named xcb in one delay-line version, and a net written twice into one track slot,
   failed LVS.
+- With the revised delay line, the kit's deck found metal2 notches narrower than the minimum
+  width in two places (``signoff run signoff/core.toml --only drc``): a tap's via pad beside
+  a vss drop of the gap comparator's mirror, and two drops of one net in the comparator's
+  channel. Moving the gap timer's reset devices after its mirror and starting the delay
+  comparator's mirror at 94 um put the pads apart, and the deck passed.
 
 The core is DRC clean and LVS matched, but its wiring still loads the delay line's and the
 detector's nA nodes far above the schematic's estimates (the delay line's trip node 37 fF,
@@ -419,3 +424,14 @@ flip-flop changing state with no clock edge pointed at the integration, not at t
 run deck on gear steps at reltol 1e-4 and chgtol 1e-16 read wake_match 1, wake_after_clear 0 and
 wake_joined 0 in 410 s, against 200 s on trapezoidal steps. The decoder bench now runs on gear; the
 packet decks keep trapezoidal steps, where the carrier holds the step short.
+
+Planted fault lost to a temporary-file race
+-------------------------------------------
+
+In the CI run of commit ff7326d, the build of the ramp_unit_length fault stopped before any check:
+the kit's PCell library could not find /tmp/via_stack_code_pre.py while drawing the core. The
+library writes each module's preprocessed copy under that fixed name in TMPDIR and deletes it
+after the import, and the two planted faults of signoff/core.toml build their layouts at the same
+time, so one build deleted the other's file. The run of commit 9fce669, with the same files, did
+not meet the race. Each layout build now gets its own TMPDIR from the Makefile; two copies of the
+project then built their layouts at once without error (by hand).
