@@ -1,9 +1,7 @@
 threshold dac, det_n at every code with the detector attached
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
-xdet 0 det_n pb det vdd 0 detector
-xdac c4 c3 c2 c1 c0 pb det_n vdd 0 dac
-xload y det vdd 0 sg13g2_inv_1
+* the core with det_p at ground; det_n is the core's node between the dac and the detector
+xcore 0 c4 c3 c2 c1 c0 det dly gap pb vdd 0 core
 
 * binary count, one code every 5 us, through the source resistance of a cell output
 vc0 s0 0 pulse(0 {vdd} 5u 1n 1n {5u-1n} 10u)
@@ -18,14 +16,17 @@ rc3 s3 c3 1k
 rc4 s4 c4 1k
 
 .tran 10n 160u
-.save v(det_n)
+.save v(xcore.det_n)
 .control
+* The operating point is a 500 us transient at full supply from an empty circuit: Newton, gmin
+* and source stepping find none on the extracted core, and the default 10 us left vref unsettled.
+optran 0 0 0 100n 500u 0
 run
 let level = vector(32)
 let code = 0
 while code lt 32
   let t = code*5u + 4.9u
-  meas tran settled find v(det_n) at=$&t
+  meas tran settled find v(xcore.det_n) at=$&t
   let level[code] = settled
   let code = code + 1
 end

@@ -20,7 +20,6 @@ rc0 code0 0 1k
 vcore vdd core_vdd 0
 xcore det_p code4 code3 code2 code1 code0 det dly gap pb core_vdd 0 core
 xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
-.include circuits/core.sp
 
 .control
 save vdd det dly gap xdecoder.shift_clock i(vcore)

@@ -21,7 +21,6 @@ rcoil coil rf 17.0
 * the receiver alone on the measured supply
 vsense vdd rx_vdd 0
 xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail rx_vdd 0 daywur
-.include circuits/core.sp
 .include circuits/daywur.sp
 .include benches/sar_cosim.sp
 

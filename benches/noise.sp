@@ -18,12 +18,16 @@ rc2 code2 vdd 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
 xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
-xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder
-.include circuits/core.sp
+* The decoder is left off: with its cells on det the transient operating point stopped with
+* timestep too small on the extracted core. Its gates load det, dly and gap only, which sit
+* behind the detector's preamp, whose differential output is the noise node.
 
 .control
+* The operating point is a 500 us transient at full supply from an empty circuit: Newton, gmin
+* and source stepping find none on the extracted core, and the default 10 us left vref unsettled.
+optran 0 0 0 100n 500u 0
 op
-noise v(xcore.xdet.a, xcore.xdet.b) vin dec 20 1k 10meg
+noise v(xcore.xdet_a, xcore.xdet_b) vin dec 20 1k 10meg
 setplot noise1
 let gain_lf = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise2

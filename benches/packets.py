@@ -105,7 +105,6 @@ def deck(name, node_id, millivolts):
         "rcoil coil rf 17.0",
         "",
         "xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur",
-        ".include circuits/core.sp",
         ".include circuits/daywur.sp",
         ".include benches/sar_cosim.sp",
         "",

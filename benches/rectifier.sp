@@ -26,6 +26,9 @@ xclamp det_p 0 clamp
 
 * detector and dac, the code found by a dc trip search and applied as the sar does at trim
 * vlift is in series with the detector input for that search only
+* These are the schematic blocks, not the extracted core: on the extracted core Newton, gmin and
+* source stepping find no operating point for the search, and a transient operating point from
+* an empty circuit left the bias in its zero-current state.
 vlift sense det_p dc 0
 xdetector sense det_n pb det vdd 0 detector
 xdac code4 code3 code2 code1 code0 pb det_n vdd 0 dac

@@ -16,7 +16,6 @@ rc1 code1 0 1k
 rc0 code0 0 1k
 xcore 0 code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
 xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder
-.include circuits/core.sp
 
 * one unit mirrored out of pb into a load like the dac's
 vsense vdd unit_source 0
@@ -27,12 +26,6 @@ rload unit 0 20k
 * where det first rises at 0.95 V on that ramp.
 .tran 10n {stop} 0 {min(100n, ramp_us*2n)}
 .save v(vdd) v(stop) v(thermal) i(vsense) v(xcore.nb)
-.save @n.xcore.xbias.xpd1.nsg13_lv_pmos[ids] @n.xcore.xbias.xpd2.nsg13_lv_pmos[ids]
-.save @n.xcore.xbias.xpd3.nsg13_lv_pmos[ids] @n.xcore.xbias.xpd4.nsg13_lv_pmos[ids]
-.save @n.xcore.xbias.xpd5.nsg13_lv_pmos[ids] @n.xcore.xbias.xpd6.nsg13_lv_pmos[ids]
-.save @n.xcore.xbias.xpn.nsg13_lv_pmos[ids] @n.xcore.xbias.xsense.nsg13_lv_pmos[ids]
-.save @n.xcore.xbias.xinj.nsg13_lv_pmos[ids] @n.xcore.xbias.xrest.nsg13_lv_nmos[ids]
-.save @n.xcore.xbias.xnd_0.nsg13_lv_nmos[ids] @n.xcore.xbias.xnk_0.nsg13_lv_nmos[ids]
 .control
 run
 let end = v(stop)[0]
@@ -58,38 +51,12 @@ echo "unit_ratio = $&unit_ratio"
 * settled state, taken at the end of the run
 meas tran diode find v(xcore.nb) at=$&before
 meas tran thermal_v find v(thermal) at=$&before
-meas tran nb_branch find @n.xcore.xbias.xpn.nsg13_lv_pmos[ids] at=$&before
-meas tran injector find @n.xcore.xbias.xinj.nsg13_lv_pmos[ids] at=$&before
-meas tran keeper find @n.xcore.xbias.xrest.nsg13_lv_nmos[ids] at=$&before
-meas tran sense find @n.xcore.xbias.xsense.nsg13_lv_pmos[ids] at=$&before
-meas tran diodes find @n.xcore.xbias.xpd1.nsg13_lv_pmos[ids] at=$&before
 let diode_mv = diode*1e3
 let diode_vt = diode/thermal_v
 echo "diode_mv = $&diode_mv"
 echo "diode_vt = $&diode_vt"
 
-* leaks into nb against the one-unit nb branch, which is the lighter of the two
-let injector_pct = 100*abs(injector/nb_branch)
-let keeper_pct = 100*abs(keeper/nb_branch)
-echo "injector_pct = $&injector_pct"
-echo "keeper_pct = $&keeper_pct"
-
-* everything else on each node, gate tunnelling and junctions included, from the branch balance
-meas tran nb_diode find @n.xcore.xbias.xnd_0.nsg13_lv_nmos[ids] at=$&before
-meas tran pb_pull find @n.xcore.xbias.xnk_0.nsg13_lv_nmos[ids] at=$&before
-let pb_branch = 6*diodes
-let nb_other_pct = 100*(abs(nb_diode) - abs(nb_branch))/abs(nb_branch)
-let pb_other_pct = 100*(abs(pb_branch) - abs(pb_pull))/abs(pb_pull)
-echo "nb_other_pct = $&nb_other_pct"
-echo "pb_other_pct = $&pb_other_pct"
-
-* bias supply current, every pmos of the bias that hangs on vdd
-let pmos = @n.xcore.xbias.xpd1.nsg13_lv_pmos[ids] + @n.xcore.xbias.xpd2.nsg13_lv_pmos[ids]
-let pmos = pmos + @n.xcore.xbias.xpd3.nsg13_lv_pmos[ids] + @n.xcore.xbias.xpd4.nsg13_lv_pmos[ids]
-let pmos = pmos + @n.xcore.xbias.xpd5.nsg13_lv_pmos[ids] + @n.xcore.xbias.xpd6.nsg13_lv_pmos[ids]
-let pmos = pmos + @n.xcore.xbias.xpn.nsg13_lv_pmos[ids] + @n.xcore.xbias.xsense.nsg13_lv_pmos[ids]
-meas tran supply find pmos at=$&before
-let bias_na = abs(supply)*1e9
-echo "bias_na = $&bias_na"
+* The leaks and the branch balance come from the bias_leaks bench, on the schematic bias, because
+* the extracted core keeps no device names.
 .endc
 .end

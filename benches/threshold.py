@@ -28,11 +28,14 @@ SAME_UV = 10.0
 # the first point of both runs, at code 0, shows that the sample's mismatch was kept
 START = [
     "let start_pb = v(pb)[0]",
-    "let start_preamp = v(xdet.a)[0]",
-    "let start_reference = v(det_n)[0]",
-    "echo start $&start_pb $&start_preamp $&start_reference",
+    "let start_reference = v(xcore.det_n)[0]",
+    "echo start $&start_pb $&start_reference",
 ]
-SAVE_START = "v(pb) v(xdet.a)"
+SAVE_START = "v(pb)"
+
+# The supply is full from the start. Newton, gmin and source stepping find no operating point on the
+# extracted core, and ngspice's default 10 us transient left vref unsettled, so a 500 us one stands in.
+OPERATING_POINT = ["optran 0 0 0 100n 500u 0"]
 
 
 def front_end(title):
@@ -62,13 +65,8 @@ def front_end(title):
         *[line for bit in range(5) for line in
           (f"bc{bit} c{bit} 0 v = {{vdd}}*floor(v(code)/{2 ** bit} + 0.01 - 2*floor(v(code)/{2 ** (bit + 1)} + 0.01/2))",
            f"rc{bit} c{bit} code{bit} 1k")],
-        "* the core's blocks without the delay line, whose logic stopped ngspice with timestep too",
-        "* small while det crossed mid-rail on the slow ramp; it only loads pb with gates",
-        "xbias vdd 0 pb nb bias",
-        "xdet det_p det_n pb det vdd 0 detector",
-        "xdac code4 code3 code2 code1 code0 pb det_n vdd 0 dac",
-        "xwpb pb 0 cparasitic c=20f",
-        "xload det_b det vdd 0 sg13g2_inv_1",
+        "* the core, with the delay line on det as in the receiver",
+        "xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core",
         "",
     ]
 
@@ -83,9 +81,10 @@ def levels_deck():
     lines = [line if not line.startswith("vcode") else f"vcode code 0 pwl({points})" for line in lines]
     lines += [
         f".tran 20n {stop:g}u 0 100n",
-        f".save v(det) v(det_n) v(det_p) v(code) {SAVE_START}",
+        f".save v(det) v(xcore.det_n) v(det_p) v(code) {SAVE_START}",
         ".control",
         "set num_threads=1",
+        *OPERATING_POINT,
         "run",
         *START,
         "compose at values " + samples,
@@ -93,7 +92,7 @@ def levels_deck():
         "while k lt length(at)",
         "  let when = at[k]",
         "  meas tran level_det find v(det) at=$&when",
-        "  meas tran level_ref find v(det_n) at=$&when",
+        "  meas tran level_ref find v(xcore.det_n) at=$&when",
         "  meas tran level_in find v(det_p) at=$&when",
         "  meas tran level_code find v(code) at=$&when",
         "  echo level $&level_code $&level_det $&level_ref $&level_in",
@@ -120,12 +119,13 @@ def sweep_deck(code, vdd, rest):
              f"{2 * start + 2 * RAMP_US:g}u {rest:.4e})\nrprobe probe det_p {PROBE_OHM:g}" for line in lines]
     lines += [
         f".tran 20n {2 * start + 2 * RAMP_US:g}u 0 100n",
-        f".save v(det) v(det_n) v(det_p) {SAVE_START}",
+        f".save v(det) v(xcore.det_n) v(det_p) {SAVE_START}",
         ".control",
         "set num_threads=1",
+        *OPERATING_POINT,
         "run",
         *START,
-        f"meas tran reference find v(det_n) at={2 * start - SAMPLE_BEFORE_US:g}u",
+        f"meas tran reference find v(xcore.det_n) at={2 * start - SAMPLE_BEFORE_US:g}u",
         "meas tran top max v(det_p)",
         f"meas tran trip when v(det)={vdd / 2:g} rise=1 from={2 * start:g}u",
         f"meas tran release when v(det)={vdd / 2:g} fall=1 from=$&trip",

@@ -24,15 +24,14 @@ xpb3 b det_n tail vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xpb4 b det_n tail vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpb5 b det_n tail vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* diode loads with a half-strength cross pair, preamp gain of two and no hysteresis.
+* plain diode loads, preamp gain near one and no hysteresis.
 * At 7.5 nA/um and l=2u the lv nmos shows gm/ID 31 /V at a gate voltage of only 0.12 V.
-* A stronger cross pair swings a and b far at large overdrive and delays the falling edge.
+* No cross pair: on the drawn core a and b carry 11 to 17 fF of wiring, and a half-strength
+* cross pair halved their recovery rate, so det stayed high through the 1 us gaps.
 xla1 a a vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xla2 a a vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlb1 b b vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlb2 b b vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xxa1 a b vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xxb1 b a vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output stage at half the preamp current, out rises with det_p.
 * Long mirror devices, because short ones move the balance point by drain-induced barrier lowering.

@@ -400,17 +400,71 @@ Operating point of the extracted core
 -------------------------------------
 
 With the extracted core in place of the schematic blocks, every deck that starts at full supply
-failed its operating point: gmin stepping and source stepping both fail (with debugging on, the
-first Newton step gives NaN), and the transient operating point that follows reaches a state that
-depends on the capacitances (vref 0.194 V with them, 0.151 V without them and on the schematic,
-in an operating-point deck of the core alone at tt). The noise deck stopped there, the threshold
-bench's two runs of one sample differed at code 0 so its check that the mismatch was kept failed,
-and the rectifier's trim search ended at code 0. Resistors without bends and junction areas on
-the dummies did not change it; gmin 1e-10, rshunt, KLU, more iterations and pivot tolerances did
-not either. The same core as schematic solves at once. The packet deck at tt on the extracted core
-reached cal_done at 64.5 us and then held det high for 28 us from the first burst (``signoff sim``
-of wake_0110 with the core extracted). The receiver's configuration therefore stays on the
-schematic blocks, and the extracted core is simulated in its own configuration. This is open.
+failed its operating point: dynamic gmin stepping went down to 2.4e-10 and then gave NaN, true
+gmin and source stepping failed, and ngspice's transient operating point, 10 us by default, ended
+with vref at 0.194 V instead of 0.150 V (operating-point decks of the core alone at tt, copies of
+the extracted netlist). The noise deck stopped there, the threshold bench's two runs of one
+sample differed at code 0, the rectifier's trim search ended at code 0, and the packet deck at tt
+held det high for 28 us from the first burst (the last is the next note).
+
+Cause: the bias. Its stacked pull-down is drawn as 24 fingers in each of eight stages, which the
+extraction lists as 192 devices of 0.5 um where the schematic has eight devices of 24 fingers.
+The same extracted netlist with the schematic bias put back in place of its 228 bias devices
+solves at once, and node sets on the bias's and the delay line's nodes taken from a transient
+solution let Newton converge in one go. Resistors without bends, no junction areas, gmin 1e-10,
+rshunt, KLU, more iterations, more gmin or source steps and pivot tolerances did not help, and
+node sets from tt did not carry to ss_cold or ff_hot.
+
+What the benches do now:
+
+- The noise, dac and threshold benches take the operating point from a transient of 500 us at
+  full supply from an empty circuit with 100 ns steps (``optran 0 0 0 100n 500u 0``). It gives vref
+  0.1504 V and pb 0.930 V on the core alone at tt, the same as the schematic's Newton solution.
+- With a cell inverter on det, that transient stopped with timestep too small at its first step
+  (100 ns and 50 ns steps; 20 ns passed on the core alone but took ten times as long), so the noise
+  bench leaves the decoder off. Its gates sit behind the detector's output, not on the preamp.
+- The decoder bench, moved onto the extracted core with det_p stepped through 600 kohm and a 10 us
+  supply ramp, read its three packets right at tt, but stopped with timestep too small at ss_cold
+  as det first rose. It keeps det from a cell inverter into the schematic delay line, and is
+  listed; the packet benches carry the extracted core's det and dly into the same decoder.
+- The rectifier bench's trim search needs operating points at full supply, and the transient one
+  left the bias in its zero-current state there at 100, 50 and 20 ns steps, also with a 10 us
+  supply ramp inside it. That bench stays on the schematic bias, detector and dac, and is listed.
+
+Detector held high through the gaps on the drawn core
+------------------------------------------------------
+
+On the extracted core the packet deck at tt calibrated to code 14 and then held det high from
+67.7 us, the first burst, to 95.4 us (``signoff sim`` of wake_0110 with the core extracted, and a
+hand run of its deck cut at 85 us with the detector's nodes saved). det_p fell within 0.5 us of
+each burst's end, but the preamp's nodes a and b, which carry 13 and 16 fF of wiring on the drawn
+core where the schematic had none, crossed 0.7 us after it, and the output node, 3.4 fF of wiring
+against the 0.5 fF estimated, then slewed at about 1 V/us on a few nA and had not reached the
+first inverter's threshold when the next burst came. At rest the detector is overdriven only by
+the trimmed threshold, about 12 mV, so the currents that pull out down are small.
+
+Tried, on the same hand run with the extracted netlist edited, and then on the redrawn core with
+``signoff sim`` of the packet benches at one corner each:
+
+- The output stage placed under its pmos mirror: out 2.8 fF, det still held high.
+- Two units on each side of out: det fell, 0.15 us before the next burst at tt.
+- The half-strength cross pair on a and b taken out: 0.30 us; with both changes 0.42 us. Drawn
+  and extracted, the doubled output stage calibrated two codes lower at ss_cold (code 12 against
+  14) and held det high again, so it was taken back.
+- Without the cross pair the detector has no hysteresis (-0.01 mV on the threshold bench at tt),
+  where the plan asks for 1 to 3 mV. About 0.5 nA switched into b while det is high gave 1.32 mV,
+  but the trim then landed a code lower at ss_cold and det fell only 0.06 us before the next
+  burst. The same current switched into a while det is low moved the trip by 1.1 mV but gave no
+  hysteresis on the threshold bench, and the trim landed lower at tt (code 14) and ff_hot, where
+  det stayed high again. Both were taken back.
+
+Fix: no cross pair, and the output stage under its mirror. On the extracted core every packet
+decoded right in the three runs made, one per corner: det fell 0.45 us before the next burst at
+ss_cold (wake_0110), 0.16 us at tt (wake_0111) and 0.28 us at ff_hot (wake_1110), with decode
+margins of 1.16, 0.47 and 0.18 us. Those are under the plan's 0.55 us of det low time and, at
+ff_hot, its 0.3 us of decode margin, and the detector has no hysteresis; all three stand in the
+pending list. How low the time is follows the code that the trim lands on, because at rest the
+detector is overdriven by the four trim steps alone.
 
 Flip-flop upset in the decoder bench
 ------------------------------------

@@ -31,10 +31,12 @@ RESISTOR_HEIGHT = 70.0
 DAC_X = 60.0
 READY_X = 150.0
 GAP_END = 94.0
+OUTPUT_X = 31.9
 
-# loads under the pair, then the output stage under its pmos, so that out and c stay a few um long
-DETECTOR_NMOS = ["xdet.xla1", "xdet.xla2", "xdet.xxa1", "xdet.xxb1", "xdet.xlb1", "xdet.xlb2",
-                 "xdet.xoa1", "xdet.xin", "xdet.xinv.n", "xdet.xob1"]
+# loads under the pair, then the output stage under its pmos mirror, so that out, which slews on
+# a few nA, and c stay a few um long
+DETECTOR_NMOS = ["xdet.xla1", "xdet.xla2", "xdet.xlb1", "xdet.xlb2",
+                 {"kind": "space", "x": OUTPUT_X}, "xdet.xoa1", "xdet.xin", "xdet.xinv.n", "xdet.xob1"]
 DETECTOR_PMOS = ["xdet.xmo1", "xdet.xip", "xdet.xinv.p", "xdet.xmc1"]
 
 # The gap timer comes first, over its capacitor, then the ramp sources between reference units
