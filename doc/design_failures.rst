@@ -345,7 +345,11 @@ taken out solves and gives 715.8 uV. Cutting out the gap timer, the second stage
 comparator alone, replacing either resistor with an ideal one, more iterations, a larger gmin,
 rshunt and node sets on dly, gap and det did not help (copies of the bench's run deck). At code 12
 det is high at rest at ff_hot, because the built-in offset exceeds twelve of the smaller steps
-there, so the delay line sits in its burst state. This is open.
+there, so the delay line sits in its burst state.
+
+The bench now runs on the extracted core with the transient operating point that the note
+"Operating point of the extracted core" describes, without the decoder, and solves at every corner (``signoff sim`` of the noise bench at
+ss_cold, ff_hot and tt, and the CI run that the README names).
 
 Ramp capacitance of the drawn core
 ----------------------------------
@@ -465,6 +469,19 @@ margins of 1.16, 0.47 and 0.18 us. Those are under the plan's 0.55 us of det low
 ff_hot, its 0.3 us of decode margin, and the detector has no hysteresis; all three stand in the
 pending list. How low the time is follows the code that the trim lands on, because at rest the
 detector is overdriven by the four trim steps alone.
+
+DAC steps read short on the extracted core
+------------------------------------------
+
+In the CI run of commit 7370d8b the dac bench, which then held each code 5 us and read det_n at
+4.9 us, gave a smallest step of 1.89 mV at ff_hot and 1.96 mV at ss_cold on the extracted core,
+under the 2 mV row. The short steps came at codes where low bits turn off and a higher bit turns
+on (13 to 14, 27 to 28), each followed by a long one, which is a level read before it settled: a
+hand run of the same deck at ff_hot with every code held 20 us read the step from 14 to 15 as
+1.89 mV at 4.9 us, 1.92 mV at 9.9 us and 2.3 mV at 19.9 us, and all steps 2.31 to 2.85 mV at
+19.9 us. The switching units kick pb through their gates, and the bias settles slowly. The bench
+now holds every code 20 us (2.91 to 3.06 mV at ss_cold, ``signoff sim``). The SAR's 4 us trials
+still see the unsettled level; the threshold rows carry that.
 
 Flip-flop upset in the decoder bench
 ------------------------------------

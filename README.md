@@ -19,31 +19,31 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/daywur.toml` in the CI run of commit 9fce669 on a clean clone, unless a row names another run. The core is drawn, DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run). The receiver's rows still simulate the core's blocks as schematics, because the extracted core finds no operating point at full supply (design failure notes, and the pending list). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 7370d8b on a clean clone, unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), as the pending list says. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110 | wake at least 1 | 1, received 10010110 at every corner, decode margin 0.23 (ff_hot), 0.48 (tt), 1.04 us (ss_cold) | every corner | met, schematic |
-| wake_0111 | wake at most 0 | 0, received 10010111 at every corner | every corner | met, schematic |
-| wake_1110 | wake at most 0 | 0, received 10011110 at every corner | every corner | met, schematic |
-| wake_0100_tt (the project's own) | wake at most 0 | 0 | tt | met |
-| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0, every packet received right, margin at least 0.75 us | every corner | met, schematic |
-| idle_power | at most 500 nW | 245.4 nW, inside the 250 nW design sum | tt | met |
-| noise | at most 1000 uV rms | 545.7 (tt), 501.9 (ss_cold); no operating point at ff_hot | every corner | open, pending |
-| threshold | 5 to 27 mV | 11.9 (ff_hot) to 12.8 (ss_cold) | every corner | met |
-| threshold_mismatch | 5 to 27 mV | 11.2 to 18.8 mV over 20 samples | tt, 20 samples | met |
-| dac_step_min | at least 2 mV | 2.31 (ff_hot), 2.83 (tt), 2.78 (ss_cold) | every corner | met |
-| dac_step_max | at most 4.8 mV | 3.19 (ss_cold), 3.12 (tt), 2.70 (ff_hot) | every corner | met |
-| delay | 1.6 to 3.0 us | 2.18 (tt), 2.62 (ss_cold), 1.76 (ff_hot) | every corner | met, schematic |
-| core_delay | 1.6 to 3.0 us | 2.29 (tt), 2.71 (ss_cold), 1.89 (ff_hot) | every corner, extracted core | met |
-| calibration_time | at most 100 us | 55.3 to 55.5 | every corner | met |
-| calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner | met |
-| bias_startup | at most 20 us | at most 15.4 on the 10 us ramp, settled before the supply crossing on the 1 ms ramp | every corner, both ramps | met |
+| wake_0110 | wake at least 1 | 1, received 10010110 at every corner, decode margin 0.18 (ff_hot), 0.42 (tt), 1.16 us (ss_cold) | every corner, extracted core | met |
+| wake_0111 | wake at most 0 | 0, received 10010111 at every corner | every corner, extracted core | met |
+| wake_1110 | wake at most 0 | 0, received 10011110 at every corner | every corner, extracted core | met |
+| wake_0100_tt (the project's own) | wake at most 0 | 0 | tt, extracted core | met |
+| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | every packet received right; at ff_hot wake_14mv_0110 read 10010110 but wake stayed low | every corner, extracted core | 0110 missed at ff_hot, pending |
+| idle_power | at most 500 nW | 262.8 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| noise | at most 1000 uV rms | 698.9 (tt), 689.9 (ss_cold), 770.9 (ff_hot) | every corner, extracted core | met |
+| threshold | 5 to 27 mV | 10.7 (ff_hot), 12.2 (tt), 14.0 (ss_cold) | every corner, extracted core | met |
+| threshold_mismatch | 5 to 27 mV | 10.1 to 18.7 mV over 20 samples | tt, 20 samples, extracted core | met |
+| dac_step_min | at least 2 mV | 2.31 (ff_hot, the bench's deck run by hand), 2.91 (ss_cold, `signoff sim`), each code held 20 us; in the CI run of 7370d8b, with 5 us holds, 1.89 (ff_hot), 1.96 (ss_cold), 2.14 (tt) | every corner, extracted core | met where run with 20 us holds; tt not yet |
+| dac_step_max | at most 4.8 mV | 2.85 (ff_hot), 3.06 (ss_cold) with 20 us holds; 3.87 at most with 5 us holds | every corner, extracted core | met |
+| delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
+| core_delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
+| calibration_time | at most 100 us | 55.3 to 55.5 | every corner, extracted core | met |
+| calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner, extracted core | met |
+| bias_startup | at most 20 us | 17.4 (tt), 19.3 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The packet benches print per-bit figures. D ranged over 2.07 to 2.17 us at tt, 2.50 to 2.59 us at ss_cold and 1.69 to 1.76 us at ff_hot. The decode margin at ff_hot, 0.22 to 0.26 us, is under the 0.3 us that the plan's delay budget carries, and stands in the pending list. The shortest det low time in a 1 us gap was 0.42 us at tt and 0.54 to 0.55 us at the other corners, under the 0.55 us of the decision-timing budget, although every bit was read right.
+The packet benches print per-bit figures. D ranged over 2.22 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.18 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.11 to 0.16 us before the next burst at tt, 0.28 us at ff_hot and 0.45 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.50 to 0.75 us against the plan's 0.45 us: the drawn wiring slows the detector's falling edge (design failure notes). Every bit was read right, and all three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair.
 
-The drawn core is 263.3 um by 250.5 um. On the extracted netlist the delay line's comparator nodes carry 4 to 8 fF (compare_b 4.1 fF, trip 7.8 fF), and its ramp 23 fF beside a 92 fF capacitor. `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
+The drawn core is 263.3 um by 250.5 um with 2,063 fF of extracted wiring. The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF; the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor. `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
 The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
 
@@ -57,7 +57,7 @@ The front end's own benches print figures that no row holds. From `signoff sim s
 | clamp leakage at det_p = 60 mV, pA | | 0.063 | 16.6 |
 | det_p peak at 1 V induced, mV | | 781 | 649 |
 
-The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run with the earlier, diode-loaded delay-line comparator; with the revised one only the delay line's bench was run again (D 1.76 to 2.62 us). The same file records the delay line's 20-sample mismatch run at tt: D 2.07 to 2.35 us, standard deviation 0.068 us.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run on the schematic with the earlier, diode-loaded delay-line comparator and the detector's cross pair; with the revised comparator only the delay line's bench was run again (D 1.76 to 2.62 us), and nothing was run at the crossings with the revised detector. The same file records the delay line's 20-sample mismatch run at tt: D 2.07 to 2.35 us, standard deviation 0.068 us.
 
 ## Ports
 
@@ -93,9 +93,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The packet benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search, so a sample costs about 25 CPU-seconds instead of a 400 s calibration.
+The packet benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search on short runs instead of a 400 s calibration; on the schematic a sample cost about 25 CPU-seconds, on the extracted core it costs about 240.
 
-The CI run of commit 9fce669 on a clean clone took 2,159 s (36 minutes) on the 8-core machine and spent 12,010 CPU-seconds (200 CPU-minutes) in the receiver's benches, as its wall-time report printed; the report does not count the drawn core's configuration, whose delay runs, extraction and two planted faults took about 6 minutes of the wall time. That is over the 200 CPU-minutes and 30 minutes of the budget, and stands in the pending list. The 21 packet runs take 7 to 9 CPU-minutes each and are most of it.
+On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 500 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there; `signoff run` notes this for the noise and dac benches.
+
+The CI run of commit 7370d8b on a clean clone took about 67 minutes on the 8-core machine (04:56 to 06:03 UTC by the clock of the run's shell) and spent 24,430 CPU-seconds (407 CPU-minutes) in the receiver's benches, as its wall-time report printed; the drawn core's configuration took about 7 minutes more. The packet runs take 12 to 14 CPU-minutes each on the extracted core and the threshold samples about 4 minutes each, most of it in the 500 us operating point. That is twice the budget of 200 CPU-minutes and 30 minutes, and stands in the pending list. The DAC bench now holds each code 20 us, which adds about 8 CPU-minutes a corner.
 
 ## Layout of the repository
 
