@@ -168,14 +168,18 @@ are run.
      - serious
      - Every device on pb or nb leaks under 1% of its branch at ff_hot, the pair's diode stays
        above 4 Vt with margin, and the ff_hot to tt current ratio is at most 1.35.
-     - ``startup`` bench (unit current), ``dac`` and ``delay_line`` benches at every corner.
+     - ``startup`` bench (unit current, diode margin), ``dac`` and ``delay_line`` benches at
+       every corner, on the extracted core. The leak and branch figures come from the
+       ``bias_leaks`` bench on the schematic bias, which no row holds, so CI does not run it
+       (``signoff sim``, 0.77% on nb and 0.09% on pb at ff_hot).
    * - B4
      - delay at the crossings. D = C V_M / I_s moved with the unit current, the inverter
        threshold and the capacitor together.
      - serious
      - The ramp is compared with a reference of unit currents in rppd, so D = k R C.
-     - delay row at every corner on the schematic, core_delay at every corner on the extracted
-       core (``signoff/core.toml``), the ``delay_line`` bench at the four crossings (1.76 to
+     - delay row at every corner on the extracted core, core_delay at every corner on the
+       extracted core in ``signoff/core.toml``, the ``delay_line`` bench on the schematic at the
+       four crossings (1.76 to
        2.62 us) and its 20-sample mismatch run at tt (2.07 to 2.35 us, sigma 0.068 us), both
        recorded in doc/crossings.rst.
    * - B5
@@ -219,8 +223,8 @@ Review of the revision
        settled before calibration ends), compared by a pair of 10 um2 devices with a mirror
        load, cascodes and a common-source second stage. A diode-loaded comparator with a
        75 mV reference lagged the ramp by up to 2.2 us on the drawn core (design failure notes).
-     - ``delay_line`` bench at every corner on the schematic and on the extracted core. The
-       crossings and the mismatch run are as B4.
+     - ``delay_line`` bench at every corner on the extracted core, in both configurations. The
+       crossings and the mismatch run, on the schematic, are as B4.
    * - C2
      - The unit current cancels from D only while the ramp source matches the reference units.
        Small units give 10.5% of D at 3 sigma.
