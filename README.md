@@ -32,8 +32,8 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | noise | at most 1000 uV rms | 698.9 (tt), 689.9 (ss_cold), 770.9 (ff_hot) | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 10.7 (ff_hot), 12.2 (tt), 14.0 (ss_cold) | every corner, extracted core | met |
 | threshold_mismatch | 5 to 27 mV | 10.1 to 18.7 mV over 20 samples | tt, 20 samples, extracted core | met |
-| dac_step_min | at least 2 mV | 2.31 (ff_hot, the bench's deck run by hand), 2.91 (ss_cold, `signoff sim`), each code held 20 us; in the CI run of 7370d8b, with 5 us holds, 1.89 (ff_hot), 1.96 (ss_cold), 2.14 (tt) | every corner, extracted core | met where run with 20 us holds; tt not yet |
-| dac_step_max | at most 4.8 mV | 2.85 (ff_hot), 3.06 (ss_cold) with 20 us holds; 3.87 at most with 5 us holds | every corner, extracted core | met |
+| dac_step_min | at least 2 mV | 2.31 (ff_hot), 2.80 (tt), 2.91 (ss_cold), each code held 20 us, in the CI run of 342a172; in the CI run of 7370d8b, with 5 us holds, 1.89 (ff_hot), 1.96 (ss_cold), 2.14 (tt) | every corner, extracted core | met |
+| dac_step_max | at most 4.8 mV | 2.85 (ff_hot), 3.17 (tt), 3.06 (ss_cold) with 20 us holds, CI run of 342a172 | every corner, extracted core | met |
 | delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | core_delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | calibration_time | at most 100 us | 55.3 to 55.5 | every corner, extracted core | met |
