@@ -43,7 +43,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 
 The packet benches print per-bit figures. D ranged over 2.22 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.18 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.11 to 0.16 us before the next burst at tt, 0.28 us at ff_hot and 0.45 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.50 to 0.75 us against the plan's 0.45 us: the drawn wiring slows the detector's falling edge (design failure notes). Every bit was read right, and all three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair.
 
-The drawn core is 263.3 um by 250.5 um with 2,063 fF of extracted wiring. The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF; the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor. `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
+The drawn core is 263.3 um by 250.5 um with 2,063 fF of extracted wiring (core.wiring_fF in the same CI run). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
 The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
 
