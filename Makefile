@@ -9,7 +9,7 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110 decoder
 
-.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners crossings layout clean
+.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners crossings stretch layout clean
 
 all: build
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
@@ -55,7 +55,7 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	$(PYTHON) -m daywur.walltime build/signoff/daywur || status=1; \
+	$(PYTHON) -m daywur.walltime build/signoff/daywur build/signoff/core || status=1; \
 	exit $$status
 
 pending:
@@ -81,6 +81,17 @@ corners: build
 	    signoff sim signoff/daywur.toml $$bench --corner $$corner; \
 	  done; \
 	done
+
+# the 14 mV stretch packets at the three corners, outside CI, recorded in doc/stretch.rst
+STRETCH := wake14_0110 wake14_0111 wake14_1110
+
+stretch: build layout
+	@mkdir -p build/stretch
+	@for bench in $(STRETCH); do \
+	  signoff sim benches/stretch.toml $$bench --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/signoff/stretch-$$bench > build/stretch/$$bench.log 2>&1 & \
+	done; wait
+	@cat build/stretch/*.log
 
 # each block's shortest bench at the crossings, benches side by side and corners in turn,
 # because two runs of one bench share signoff's run folder

@@ -36,25 +36,37 @@ def run_times(root):
     return rows
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("root", help="a build folder of signoff, such as build/signoff/daywur")
-    args = parser.parse_args(argv)
-    try:
-        rows = run_times(args.root)
-    except WalltimeError as error:
-        print(f"walltime: {error}", file=sys.stderr)
-        return 1
-    print("bench wall times")
+def report(root):
+    """Print the runs below one build folder and return their CPU seconds."""
+    rows = run_times(root)
+    print(f"bench wall times, {root}")
     for bench, corner, seconds in rows:
         print(f"  {bench:<14} {corner:<24} {seconds:8.1f} s")
-    print("bench CPU times")
+    print(f"bench CPU times, {root}")
     totals = {}
     for bench, _, seconds in rows:
         totals[bench] = totals.get(bench, 0.0) + seconds
     for bench, seconds in sorted(totals.items(), key=lambda item: -item[1]):
         print(f"  {bench:<14} {seconds:8.1f} s")
-    print(f"  {'all runs':<14} {sum(row[2] for row in rows):8.1f} s of CPU in one thread each")
+    total = sum(row[2] for row in rows)
+    print(f"  {'all runs':<14} {total:8.1f} s of CPU in one thread each")
+    return total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("roots", nargs="+", metavar="root",
+                        help="a build folder of signoff, such as build/signoff/daywur")
+    args = parser.parse_args(argv)
+    total = 0.0
+    try:
+        for root in args.roots:
+            total += report(root)
+    except WalltimeError as error:
+        print(f"walltime: {error}", file=sys.stderr)
+        return 1
+    if len(args.roots) > 1:
+        print(f"bench CPU time in all folders: {total:.1f} s ({total / 60:.1f} CPU-minutes)")
     return 0
 
 

@@ -55,3 +55,20 @@ def test_empty_or_missing_folder_fails(tmp_path):
         run_times(tmp_path)
     with pytest.raises(WalltimeError):
         run_times(tmp_path / "absent")
+
+
+def test_report_sums_every_folder(tmp_path, capsys):
+    from daywur.walltime import main
+
+    make_run(tmp_path / "daywur", "wake_0110", "tt", 1000.0, 1600.0)
+    make_run(tmp_path / "core", "delay_line", "ff_hot", 1000.0, 1030.0)
+    assert main([str(tmp_path / "daywur"), str(tmp_path / "core")]) == 0
+    assert "bench CPU time in all folders: 630.0 s (10.5 CPU-minutes)" in capsys.readouterr().out
+
+
+def test_report_fails_on_one_empty_folder(tmp_path):
+    from daywur.walltime import main
+
+    make_run(tmp_path / "daywur", "dac", "tt", 1000.0, 1004.0)
+    (tmp_path / "core").mkdir()
+    assert main([str(tmp_path / "daywur"), str(tmp_path / "core")]) == 1
