@@ -22,9 +22,10 @@ rc4 s4 c4 1k
 .tran 10n 640u
 .save v(xcore.det_n)
 .control
-* The operating point is a 500 us transient at full supply from an empty circuit: Newton, gmin
-* and source stepping find none on the extracted core, and the default 10 us left vref unsettled.
-optran 0 0 0 100n 500u 0
+* The operating point is a 200 us transient at full supply from an empty circuit, because Newton,
+* gmin and source stepping find none on the extracted core. The default 10 us left vref
+* unsettled, and 200 us gave the steps of 500 us within 2 uV at tt.
+optran 0 0 0 100n 200u 0
 run
 let level = vector(32)
 let code = 0

@@ -23,9 +23,10 @@ xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
 * behind the detector's preamp, whose differential output is the noise node.
 
 .control
-* The operating point is a 500 us transient at full supply from an empty circuit: Newton, gmin
-* and source stepping find none on the extracted core, and the default 10 us left vref unsettled.
-optran 0 0 0 100n 500u 0
+* The operating point is a 200 us transient at full supply from an empty circuit, because Newton,
+* gmin and source stepping find none on the extracted core at ss_cold and ff_hot. The default
+* 10 us left vref unsettled, and 100 us still moved the noise at ss_cold by 0.6%.
+optran 0 0 0 100n 200u 0
 op
 noise v(xcore.xdet_a, xcore.xdet_b) vin dec 20 1k 10meg
 setplot noise1

@@ -506,3 +506,54 @@ after the import, and the two planted faults of signoff/core.toml build their la
 time, so one build deleted the other's file. The run of commit 9fce669, with the same files, did
 not meet the race. Each layout build now gets its own TMPDIR from the Makefile; two copies of the
 project then built their layouts at once without error (by hand).
+
+Wide fingers in the bias's NMOS stacks
+--------------------------------------
+
+The K stack (xnk, eight stages of 24 fingers of 0.5 um) and the ready comparator's copy (xnc, two
+fingers of 0.5 um) were to be drawn with one or two wide fingers a stage, so that the extraction
+lists 8 or 16 devices a stack instead of 192, at the same total W and L. On the schematic bias
+(``signoff sim`` of bias_leaks at each corner) two fingers of 6 um in the K stack and one finger of
+1 um in the copy raised the unit current as follows.
+
+=========  ==================  ===================
+Corner     0.5 um fingers, nA  wide fingers, nA
+=========  ==================  ===================
+tt         3.41                5.77
+ss_cold    2.57                5.29
+ff_hot     4.43                6.34
+=========  ==================  ===================
+
+Cause: in the kit's lv nmos model the weak-inversion current per um of width grows with the width
+of a finger. At the diode's gate voltage of each corner (probe deck of single devices, l=0.13 um),
+fingers of 3 um pass 1.73 (tt), 2.42 (ss_cold) and 1.36 (ff_hot) times the current per um of a
+0.5 um finger, and fingers of 6 um 2.46, 3.75 and 1.80 times. The pair's ratio of 24 holds only
+because both stacks are built from the same 0.5 um fingers, and the diode stack has only one of
+them a stage. A K stack of 7.2 um in two fingers put the unit current back at tt (3.64 nA) but
+gave 3.47 nA at ss_cold and 3.86 nA at ff_hot, a corner spread that would move the DAC steps, the
+threshold and the start-up time at the corners.
+
+The finger count alone does not explain the failed operating point either. With the 24 fingers of
+each extracted stage merged into one device of ng=24, which is the same model, dynamic gmin
+stepping found the noise bench's operating point at tt (the whole deck took 2.6 CPU-seconds) and ss_cold, with pb within
+2 uV of the transient operating point, but it failed at ff_hot, where det rests high at code 12
+and the delay line sits in its burst state (note "Noise bench without an operating point at
+ff_hot"). On the unchanged extracted core source stepping found the tt operating point and failed
+at ss_cold and ff_hot (copies of the noise bench's run deck with ``op`` in place of the transient).
+
+Fix: the noise and dac benches take a transient operating point of 200 us instead of 500 us. On
+the noise bench's deck, 50 us and 100 us left the noise at ss_cold 0.7% and 0.6% above the 500 us
+figure, and 200 us gave pb, vref and det within 0.1 mV of the 500 us run (of the DC solution at
+tt) and the noise within 0.5 uV. The dac bench's smallest and largest steps moved by about 1 uV at
+tt, and at ss_cold and ff_hot they equal those of the CI run of 342a172 to the 0.01 mV recorded.
+
+The threshold bench keeps 500 us. With 200 us and with 300 us the trim at ss_cold ended at code
+13 instead of 14, and the threshold read 11.0 mV instead of 13.97 mV (``signoff sim`` of the
+threshold bench at ss_cold, with no samples). The operating points agree (pb 0.746206 V and det_n
+within 0.01 uV at the first point), but at code 9 the sample taken 0.1 us before the code change
+finds det at 1.08 V after 500 us, 0.33 V after 300 us and 0.19 V after 200 us, so the search's
+decision there turns on where det is in its transition. This is open. At tt the 200 us run gave
+the same trip code (11) and 12.24 mV against 12.235 mV.
+
+The stacks stay at 0.5 um fingers and the bias is unchanged, so the transient operating point
+stays in all three benches. This is open.

@@ -95,7 +95,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 The packet benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search on short runs instead of a 400 s calibration; on the schematic a sample cost about 25 CPU-seconds, on the extracted core it costs about 240.
 
-On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 500 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there; `signoff run` notes this for the noise and dac benches.
+On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; `signoff run` notes this for the noise and dac benches. The transient runs 200 us in the noise and dac benches and 500 us in the threshold bench, whose trim at ss_cold ended a code lower after 200 us and 300 us (design failure notes).
 
 The CI run of commit 7370d8b on a clean clone took about 67 minutes on the 8-core machine (04:56 to 06:03 UTC by the clock of the run's shell) and spent 24,430 CPU-seconds (407 CPU-minutes) in the receiver's benches, as its wall-time report printed; the drawn core's configuration took about 7 minutes more. The packet runs take 12 to 14 CPU-minutes each on the extracted core and the threshold samples about 4 minutes each, most of it in the 500 us operating point. That is twice the budget of 200 CPU-minutes and 30 minutes, and stands in the pending list. The DAC bench now holds each code 20 us, which adds about 8 CPU-minutes a corner.
 
