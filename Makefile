@@ -9,12 +9,12 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110 decoder
 
-.PHONY: all build tables sar decks check test signoff pending blocks strong-field corners crossings layout clean
+.PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings layout clean
 
 all: build
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
 
-build: tables sar decks
+build: tables sar
 
 tables: build/tables/.done
 
@@ -38,11 +38,6 @@ $(SAR)/sar_gates.sp: $(SAR)/sar_syn.json daywur/gatenet.py
 $(SAR)/sar.vvp: rtl/sar.sv
 	mkdir -p $(SAR)
 	iverilog -g2012 -o $@ $<
-
-# the packet decks are generated, and must equal what the generator writes now
-decks: benches/packets.py
-	$(PYTHON) benches/packets.py
-	git diff --exit-code -- $(PACKETS:%=benches/%.sp)
 
 check: build layout test signoff pending
 

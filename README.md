@@ -81,7 +81,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables, the SAR's gate netlist and its SPICE, the SAR's Icarus image for d_cosim and the packet decks, then runs the matching packet at typical and prints the decoded bits and wake |
+| `make` | builds the device tables, the SAR's gate netlist and its SPICE and the SAR's Icarus image for d_cosim, then runs the matching packet at typical and prints the register after every shift, det's falling edges and wake |
 | `make check` | the test command: the layout, pytest, `signoff run` on every configuration in `signoff/` (the receiver's `daywur.toml` and the drawn core's `core.toml`), the wall and CPU time of every bench, and `signoff/pending` |
 | `make layout` | draws the core into `build/layout/core.gds` and writes the schematic that its LVS compares, without the estimated wire loads |
 | `make strong-field` | the recorded strong-field run at 200 mV and 1 V induced |
@@ -93,7 +93,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The packet benches run with trapezoidal steps at reltol 1e-4 and chgtol 1e-16, which read every bit as gear at reltol 1e-5 does in 0.63 of the time. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search on short runs instead of a 400 s calibration; on the schematic a sample cost about 25 CPU-seconds, on the extracted core it costs about 240.
+The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The threshold rows are a trim search on short runs instead of a 400 s calibration; on the schematic a sample cost about 25 CPU-seconds, on the extracted core it costs about 240.
 
 On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 500 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there; `signoff run` notes this for the noise and dac benches.
 
@@ -104,7 +104,7 @@ The CI run of commit 7370d8b on a clean clone took about 67 minutes on the 8-cor
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: tank, rectifier, clamp, bias, detector, dac, delay_line, decoder, then core and the top `daywur` |
-| `benches/` | ngspice testbenches, one a row, the threshold's trim search, the packet deck generator, the SAR's d_cosim wrapper and the crossings configuration |
+| `benches/` | ngspice testbenches, one a row, the packet decks' shared body (`packet_body.sp`), the threshold's trim search, the SAR's d_cosim wrapper and the crossings configuration |
 | `rtl/` | the SAR in SystemVerilog |
 | `flow/` | the SAR's synthesis script |
 | `daywur/` | device tables, the gate-netlist generator and the wall-time report |
