@@ -94,9 +94,9 @@ foreach shift 1 2 3 4 5 6 7 8
   end
   let read_at = shift_time + 0.2u
   foreach bit 7 6 5 4 3 2 1 0
-    let level = -1
+    let level = -1e3
     meas tran level find v(xdecoder.bit{$bit}) at=$&read_at
-    if level lt 0
+    if level lt -1
       echo "register bit $bit not read after shift $shift"
       quit 1
     end
@@ -111,9 +111,9 @@ foreach shift 1 2 3 4 5 6 7 8
   echo "register_s{$shift} = $&held7$&held6$&held5$&held4$&held3$&held2$&held1$&held0"
 end
 foreach bit 7 6 5 4 3 2 1 0
-  let level = -1
+  let level = -1e3
   meas tran level find v(xdecoder.bit{$bit}) at=28.5u
-  if level lt 0
+  if level lt -1
     echo "register bit $bit not read before the clear"
     quit 1
   end

@@ -81,15 +81,19 @@ if done gt packet
   echo "calibration ended after the packet started"
   quit 1
 end
-let level = -1
+let level = -1e3
 meas tran level find v(cal_fail) at=$&packet
+if level lt -1
+  echo "cal_fail not read"
+  quit 1
+end
 let cal_fail = level gt half
 echo "cal_fail = $&cal_fail"
 let code = 0
 foreach bit 4 3 2 1 0
-  let level = -1
+  let level = -1e3
   meas tran level find v(xrx.code{$bit}) at=$&packet
-  if level lt 0
+  if level lt -1
     echo "code bit $bit not read"
     quit 1
   end
@@ -130,9 +134,9 @@ foreach shift 1 2 3 4 5 6 7 8
   let shift_times[$shift - 1] = shift_time
   let read_at = shift_time + 0.2u
   foreach bit 7 6 5 4 3 2 1 0
-    let level = -1
+    let level = -1e3
     meas tran level find v(xrx.xdec.bit{$bit}) at=$&read_at
-    if level lt 0
+    if level lt -1
       echo "register bit $bit not read after shift $shift"
       quit 1
     end
@@ -148,9 +152,9 @@ foreach shift 1 2 3 4 5 6 7 8
 end
 let read_at = stop - 0.1u
 foreach bit 7 6 5 4 3 2 1 0
-  let level = -1
+  let level = -1e3
   meas tran level find v(xrx.xdec.bit{$bit}) at=$&read_at
-  if level lt 0
+  if level lt -1
     echo "register bit $bit not read at the end"
     quit 1
   end
@@ -244,12 +248,12 @@ echo "gap_low_min_us = $&gap_low_min_us"
 echo "e_us = $&e_us"
 
 * wake over the whole packet, and once the packet has ended
-let wake_peak = -1
+let wake_peak = -1e3
 meas tran wake_peak max v(wake) from=$&packet
-let wake_end = -1
+let wake_end = -1e3
 let read_at = stop - 0.1u
 meas tran wake_end find v(wake) at=$&read_at
-if wake_peak lt 0 or wake_end lt 0
+if wake_peak lt -1 or wake_end lt -1
   echo "wake not read"
   quit 1
 end
