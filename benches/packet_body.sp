@@ -123,7 +123,6 @@ let packet_bits[2] = b2
 let packet_bits[1] = b1
 let packet_bits[0] = b0
 let register_errors = 0
-let shift_times = vector(8)
 foreach shift 1 2 3 4 5 6 7 8
   let shift_time = -1
   meas tran shift_time when v(xrx.det)=$&half fall=$shift from=$&packet
@@ -131,7 +130,6 @@ foreach shift 1 2 3 4 5 6 7 8
     echo "no det falling edge $shift"
     quit 1
   end
-  let shift_times[$shift - 1] = shift_time
   let read_at = shift_time + 0.2u
   foreach bit 7 6 5 4 3 2 1 0
     let level = -1e3
