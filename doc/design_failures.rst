@@ -506,3 +506,182 @@ after the import, and the two planted faults of signoff/core.toml build their la
 time, so one build deleted the other's file. The run of commit 9fce669, with the same files, did
 not meet the race. Each layout build now gets its own TMPDIR from the Makefile; two copies of the
 project then built their layouts at once without error (by hand).
+
+Register state lost on trapezoidal steps
+----------------------------------------
+
+In ``signoff sim signoff/daywur.toml wake_0110 --corner ff_hot --samples 6`` on the extracted core,
+with the packet decks on trapezoidal steps (reltol 1e-4, chgtol 1e-16, ``xtrtol=7``), sample 1
+ended with the register at 00000100 and wake low. Register bit0 fell from 1 to 0 about 3.5 ns
+before the shift at 83.068 us, while its clock was low. The bench then took each bit from dly at
+det's falling edges and printed 10010110, so the failure went unseen. The packet benches now read
+the register itself (see below).
+
+``signoff sim`` takes ``--samples`` of 2 or more, so the sample was run alone from the deck that
+signoff writes for it (build/signoff/steps-seed/spec/wake_0110/ff_hot_sample_1/run.sp of the
+same command at commit 4da0be5, stopped once the decks were written). That deck carries
+``.option seed=1``, which is sample 1's seed in every ``--samples N`` run at the default
+``--seed 0``. It was run with ``ngspice -b`` and the run's .spiceinit, one thread, with only the
+integration options changed and the register bits saved and read after every shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (reltol 1e-4, chgtol 1e-16 in every run)
+     - Register at the end
+     - det falling edges
+     - wake
+     - CPU
+   * - gear
+     - 10010110
+     - 8
+     - 1
+     - 1083 s
+   * - trapezoidal, xmu 0.4
+     - 00001000
+     - 8
+     - 0
+     - 731 s
+   * - trapezoidal, trtol 1 (``xtrtol`` left out of .spiceinit)
+     - none: timestep too small at 32.5 us, during the calibration
+     - none
+     - none
+     - 174 s
+
+With xmu 0.4 the register read 00000001 after the first shift and 00000000 after the second,
+where 00000010 was due, so the one that had moved into bit1 was lost. Both runs that reached the
+packet saw exactly eight falling edges, so no extra clock edge was involved. The register kept its
+state on gear and lost it on trapezoidal steps, damped or not, so the loss is taken to be an
+integration error in the flip-flops' storage nodes while the clock is low, like the upset seen
+earlier in the decoder bench.
+
+Fix: the packet decks run gear at reltol 1e-4 and chgtol 1e-16 (benches/packet_body.sp), and the
+rows wake_*_edges (exactly 8) and wake_*_register (no bit unlike the packet) hold the register to
+the packet at every corner. The choice was checked on the nominal packets with ``signoff sim
+signoff/daywur.toml wake_NNNN --corner CORNER -j 1`` on the extracted core, one corner a run, with
+the benches of commit 1bba5be (at tt, wake_0110 and wake_0111 ran the bench of commit f6a64f0,
+whose failure checks were then corrected, with the same figures). The run time is the wall time
+of each one-thread run on the shared machine, as daywur.walltime measures it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Packet
+     - Corner
+     - Register at the end
+     - det falling edges
+     - wake
+     - Decode margin
+     - Run time
+   * - 1001 0110
+     - tt
+     - 10010110
+     - 8
+     - 1
+     - 0.43 us
+     - 1187 s
+   * - 1001 0110
+     - ss_cold
+     - 10010110
+     - 8
+     - 1
+     - 1.18 us
+     - 1023 s
+   * - 1001 0110
+     - ff_hot
+     - 10010110
+     - 8
+     - 1
+     - 0.17 us
+     - 1117 s
+   * - 1001 0111
+     - tt
+     - 10010111
+     - 8
+     - 0
+     - 0.49 us
+     - 1174 s
+   * - 1001 0111
+     - ss_cold
+     - 10010111
+     - 8
+     - 0
+     - 1.18 us
+     - 1103 s
+   * - 1001 0111
+     - ff_hot
+     - 10010111
+     - 8
+     - 0
+     - 0.21 us
+     - 1166 s
+   * - 1001 1110
+     - tt
+     - 10011110
+     - 8
+     - 0
+     - 0.39 us
+     - 1157 s
+   * - 1001 1110
+     - ff_hot
+     - 10011110
+     - 8
+     - 0
+     - 0.18 us
+     - 1149 s
+
+Every register matched its packet after each of the eight shifts and at the end.
+
+Note that the det widths of the sample differ between the two methods that reached the end. On
+gear the zeros lasted 1.65 to 1.69 us and det was low 0.31 to 0.35 us in the gaps (margin 0.11
+us, E 0.65 us), while trapezoidal steps with xmu 0.4 gave 1.24 to 1.28 us and 0.62 to 0.77 us
+(margin 0.53 us, E 0.29 us). The earlier comparison at tt agreed within 5 ns. Which of the two is
+right at ff_hot needs a run at a tighter tolerance, which has not been made, so the width, margin
+and E figures of ff_hot carry that doubt.
+
+Right bits printed, wake low
+----------------------------
+
+The stretch row decode_14mv_0110 was missed at ff_hot in the CI run of commit 7370d8b, although
+the bench printed 10010110. The bench that reads the register (commit f6a64f0), run on the steps
+that CI used (trapezoidal, reltol 1e-4, chgtol 1e-16) in place of gear, shows why (``signoff sim
+signoff/daywur.toml wake14_0110 --corner ff_hot``, extracted core, 767 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Register read
+     - 00000001
+     - 00000010
+     - 00000100
+     - 00001001
+     - 00000000
+     - 00000001
+     - 00000011
+     - 00000110
+   * - Register due
+     - 00000001
+     - 00000010
+     - 00000100
+     - 00001001
+     - 00010010
+     - 00100101
+     - 01001011
+     - 10010110
+
+det fell exactly 8 times. dly was high at the falling edge of every one (delay 1.90 to 1.92 us
+against widths of 4.01 to 4.09 us) and low at every zero (widths 0.79 to 0.85 us), so a read of
+dly at det's falling edges gives 10010110. The register itself lost the two ones that it held
+(bit3 and bit0) between the fourth and fifth shifts, with no clock edge, and ended at 00000110
+with 10 bit errors over the nine reads. The header never stood in bit7 to bit4, so match and wake
+stayed low. With exactly eight edges the detector added no clock, and the loss matches the one of
+the previous note. The 14 mV packets have not been run on gear steps yet, so the row stays pending.

@@ -23,11 +23,12 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110 | wake at least 1 | 1, received 10010110 at every corner, decode margin 0.18 (ff_hot), 0.42 (tt), 1.16 us (ss_cold) | every corner, extracted core | met |
-| wake_0111 | wake at most 0 | 0, received 10010111 at every corner | every corner, extracted core | met |
-| wake_1110 | wake at most 0 | 0, received 10011110 at every corner | every corner, extracted core | met |
+| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.17 (ff_hot), 0.43 (tt), 1.18 us (ss_cold), on gear steps (`signoff sim` of commit 1bba5be, one corner a run) | every corner, extracted core | met |
+| wake_0111 | wake at most 0 | 0 at every corner, register 10010111, on gear steps (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
+| wake_1110 | wake at most 0 | 0 at tt and ff_hot, register 10011110, on gear steps (`signoff sim` of commit 1bba5be); 0 at ss_cold in the CI run of 7370d8b | every corner, extracted core | met |
+| wake_0110_edges, _0111, _1110 and _register (the project's own) | exactly 8 det falling edges, no register bit unlike the packet | 8 and 0 at tt and ff_hot for the three packets and at ss_cold for 0110 and 0111 (`signoff sim` of commit 1bba5be) | every corner, extracted core | met where run |
 | wake_0100_tt (the project's own) | wake at most 0 | 0 | tt, extracted core | met |
-| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | every packet received right; at ff_hot wake_14mv_0110 read 10010110 but wake stayed low | every corner, extracted core | 0110 missed at ff_hot, pending |
+| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | at ff_hot wake14_0110 printed 10010110 but wake stayed low; the register, read on the same trapezoidal steps, lost two bits between the fourth and fifth shifts (`signoff sim` at ff_hot); not run yet on gear | every corner, extracted core | 0110 missed at ff_hot, pending |
 | idle_power | at most 500 nW | 262.8 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
 | noise | at most 1000 uV rms | 698.9 (tt), 689.9 (ss_cold), 770.9 (ff_hot) | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 10.7 (ff_hot), 12.2 (tt), 14.0 (ss_cold) | every corner, extracted core | met |
@@ -97,7 +98,7 @@ The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body
 
 On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 500 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there; `signoff run` notes this for the noise and dac benches.
 
-The CI run of commit 7370d8b on a clean clone took about 67 minutes on the 8-core machine (04:56 to 06:03 UTC by the clock of the run's shell) and spent 24,430 CPU-seconds (407 CPU-minutes) in the receiver's benches, as its wall-time report printed; the drawn core's configuration took about 7 minutes more. The packet runs take 12 to 14 CPU-minutes each on the extracted core and the threshold samples about 4 minutes each, most of it in the 500 us operating point. That is twice the budget of 200 CPU-minutes and 30 minutes, and stands in the pending list. The DAC bench now holds each code 20 us, which adds about 8 CPU-minutes a corner.
+The CI run of commit 7370d8b on a clean clone took about 67 minutes on the 8-core machine (04:56 to 06:03 UTC by the clock of the run's shell) and spent 24,430 CPU-seconds (407 CPU-minutes) in the receiver's benches, as its wall-time report printed; the drawn core's configuration took about 7 minutes more. The packet runs took 12 to 14 CPU-minutes each on the extracted core on the trapezoidal steps of that run, and take about 20 on gear (1174 s for wake_0111 and 1187 s for wake_0110 at tt, each a run on one thread of `signoff sim` at commit f6a64f0), which adds about 2 CPU-hours over the packet runs of CI. The threshold samples take about 4 minutes each, most of it in the 500 us operating point. That is twice the budget of 200 CPU-minutes and 30 minutes, and stands in the pending list. The DAC bench now holds each code 20 us, which adds about 8 CPU-minutes a corner.
 
 ## Layout of the repository
 
