@@ -623,6 +623,13 @@ of each one-thread run on the shared machine, as daywur.walltime measures it.
      - 0.39 us
      - 1157 s
    * - 1001 1110
+     - ss_cold
+     - 10011110
+     - 8
+     - 0
+     - 1.18 us
+     - 968 s
+   * - 1001 1110
      - ff_hot
      - 10011110
      - 8

@@ -25,8 +25,8 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 |---|---|---|---|---|
 | wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.17 (ff_hot), 0.43 (tt), 1.18 us (ss_cold), on gear steps (`signoff sim` of commit 1bba5be, one corner a run) | every corner, extracted core | met |
 | wake_0111 | wake at most 0 | 0 at every corner, register 10010111, on gear steps (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
-| wake_1110 | wake at most 0 | 0 at tt and ff_hot, register 10011110, on gear steps (`signoff sim` of commit 1bba5be); 0 at ss_cold in the CI run of 7370d8b | every corner, extracted core | met |
-| wake_0110_edges, _0111, _1110 and _register (the project's own) | exactly 8 det falling edges, no register bit unlike the packet | 8 and 0 at tt and ff_hot for the three packets and at ss_cold for 0110 and 0111 (`signoff sim` of commit 1bba5be) | every corner, extracted core | met where run |
+| wake_1110 | wake at most 0 | 0 at every corner, register 10011110, on gear steps (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
+| wake_0110_edges, _0111, _1110 and _register (the project's own) | exactly 8 det falling edges, no register bit unlike the packet | 8 and 0 for the three packets at every corner (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
 | wake_0100_tt (the project's own) | wake at most 0 | 0 | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | at ff_hot wake14_0110 printed 10010110 but wake stayed low; the register, read on the same trapezoidal steps, lost two bits between the fourth and fifth shifts (`signoff sim` at ff_hot); not run yet on gear | every corner, extracted core | 0110 missed at ff_hot, pending |
 | idle_power | at most 500 nW | 262.8 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
