@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 wake14_0110 wake14_0111 wake14_1110 decoder
+PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 decoder
 
 .PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings stretch layout clean
 

@@ -25,12 +25,16 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .tran 5n 110u 0 50n
 .save v(vdd) v(cal_done) v(cal_fail)
 .control
+* nothing follows cal_done, so the run ends there, and cal_fail, set two clocks earlier, is read
+* just before it
+stop when v(cal_done) > 0.9
 run
 let half = v(vdd)[length(v(vdd))-1]/2
 meas tran cross when v(vdd)=1.08 rise=1
 meas tran done when v(cal_done)=$&half rise=1
 let done_us = (done - cross)*1e6
-meas tran fail_level find v(cal_fail) at=109u
+let read = done - 100n
+meas tran fail_level find v(cal_fail) at=$&read
 let fail = fail_level gt half
 echo "done_us = $&done_us"
 echo "cal_fail = $&fail"

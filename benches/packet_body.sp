@@ -8,8 +8,8 @@ vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
 xpin_reset rst_n 0 cparasitic c=10f
 
-* host clock, stopped by the host once cal_done is high
-vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+* host clock, gated by cal_done and stopped 1 us before the packet
+vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u {floor(s7*1e6+0.5)-1})
 xhost clk clock_b cal_done vdd 0 sg13g2_nor2_1
 
 * id pins 0110 and clear
@@ -64,7 +64,13 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .save v(xrx.xdec.bit7) v(xrx.xdec.bit6) v(xrx.xdec.bit5) v(xrx.xdec.bit4)
 .save v(xrx.xdec.bit3) v(xrx.xdec.bit2) v(xrx.xdec.bit1) v(xrx.xdec.bit0)
 .control
+* The decoder is held in reset and the SAR runs in Icarus until the trim (61.5 us at the earliest,
+* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge.
+option chgtol=1e-14
+stop when time = 61u
 run
+option reltol=1e-4 chgtol=1e-16
+resume
 let half = v(vdd)[length(v(vdd))-1]/2
 let packet = s7 - 1u
 

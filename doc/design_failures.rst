@@ -743,3 +743,18 @@ dly at det's falling edges gives 10010110. The register itself lost the two ones
 with 10 bit errors over the nine reads. The header never stood in bit7 to bit4, so match and wake
 stayed low. With exactly eight edges the detector added no clock, and the loss matches the one of
 the previous note. The 14 mV packets have not been run on gear steps yet, so the row stays pending.
+
+Time reversal in the SAR's co-simulation
+----------------------------------------
+
+To shorten the packet benches, their calibration was run at looser tolerances up to 61 us and at the
+deck's own after a stop and resume. At reltol 1e-3 and the default chgtol the calibration of a hand
+run of wake_0110 cut at 66 us took 14,534 Newton iterations instead of 59,220, with the same code
+and cal_done and det_n within 5 uV at 60.9 us (tt, extracted core). The whole deck, run by `signoff
+sim` at tt, read the same bits with every width and delay within 0.5 ns, but ngspice printed "time
+reversal in Icarus Shim VPI" at 41.50 us, just after a code change, and signoff counted the run as
+giving no value. The message means that ngspice evaluated the d_cosim device at one time point and
+then went back to an earlier one, which Icarus cannot follow. The hand run with the same options
+gave no reversal, so it depends on the exact steps and was not chased further. The packet benches
+now loosen chgtol alone (to 10 fC) for the calibration and keep reltol 1e-4, which gave no reversal
+at tt, ss_cold or ff_hot (wake_0110, `signoff sim`, extracted core).
