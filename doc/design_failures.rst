@@ -758,3 +758,10 @@ then went back to an earlier one, which Icarus cannot follow. The hand run with 
 gave no reversal, so it depends on the exact steps and was not chased further. The packet benches
 now loosen chgtol alone (to 10 fC) for the calibration and keep reltol 1e-4, which gave no reversal
 at tt, ss_cold or ff_hot (wake_0110, `signoff sim`, extracted core).
+
+The packet decks then moved to gear steps, and the same change was checked there on a hand run of
+the wake_0110 deck that `signoff sim` writes at tt (extracted core, one thread), with the charge
+tolerance and the clock stop applied. It gave code 15, cal_done at 64.5033 us, 8 det falling
+edges, the register at 10010110, wake 1 and a margin of 0.42994 us, against 0.42972 us without
+the change, in 752 CPU-seconds. The run without the change took 1,187 s, but on a machine with
+about eight other runs beside it, so the saving on gear is not measured like for like.

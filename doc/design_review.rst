@@ -250,3 +250,75 @@ Review of the revision
      - The threshold rows are a trim search with the RTL's decisions, and dead simulated time is
        cut.
      - Per-bench CPU times printed by ``make check``.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from the CI run of commit 4da0be5 and from reruns of its packet
+decks over six fixed-seed mismatch samples. Its findings concern the receiver away from its
+nominal point and the trust that can be put in the packet benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At 40 mV induced, twice the sensitivity, det stayed high from the first burst to the end
+       of the packet at every corner, because det_p falls from a peak that grows with the field
+       to a fixed threshold.
+     - serious
+     - A threshold that follows a slow envelope above the trimmed floor, so that the decision
+       does not depend on the amplitude.
+     - Not built yet (``input_range`` in ``signoff/pending``).
+   * - D2
+     - The decode margin at ff_hot is 0.18 us, while the delay line's own mismatch is 0.20 us
+       at 3 sigma.
+     - serious
+     - D re-centred on an amplitude-independent E, with 3 sigma of D, of the trimmed threshold
+       and of the detector's lags carried in the margin.
+     - Per-bit margin printed by every packet bench. Not met yet (``decode_margin``).
+   * - D3
+     - The packet benches took each bit from dly at det's falling edges, so an extra det edge
+       or a register bit lost between shifts could not be seen.
+     - serious
+     - Every packet bench counts det's falling edges and reads the eight register bits after
+       every shift and at the end.
+     - Rows of the project's own ``wake_*_edges`` (exactly 8) and ``wake_*_register`` (no bit
+       unlike the packet) at every corner, ``benches/packet_body.sp``.
+   * - D4
+     - The SAR decides a trial on det sampled 2 us into the 4 us trial, while a switched-off
+       DAC group kicks pb and a step settles over more than 10 us at ff_hot.
+     - minor
+     - The decision in the last microsecond of the trial, on a DAC settled to a quarter step.
+     - Not built yet (``search_timing``).
+   * - D5
+     - At ss with fast passives and 1.08 V the bias took 60 us to settle, while the search
+       starts after a fixed 24 clocks.
+     - serious
+     - The search starts a few synchronised clocks after the bias's ready.
+     - Not built yet (``bias_ready``).
+   * - D6
+     - The noise row is judged at code 12 with det_p at rest, not at the trip of the
+       calibrated code, where the same method gave 903 uV at tt and 979 uV at ff_hot on the
+       schematic core.
+     - serious
+     - The noise judged at the calibrated trip on the extracted core, with margin under 1 mV.
+     - Not built yet (``noise_calibrated``).
+   * - D7
+     - Over six mismatch samples the matching packet woke in four at tt and two at ff_hot.
+     - serious
+     - The fixes of D1 and D2 budgeted at 3 sigma, and the matching packet run over samples.
+     - Not built yet (``packet_mismatch``).
+   * - D8
+     - On trapezoidal steps at reltol 1e-4 a register bit fell with its clock low in ff_hot
+       sample 1 of wake_0110, and wake stayed low.
+     - serious
+     - Packet decks on gear steps at reltol 1e-4 and chgtol 1e-16, chosen by measurement on
+       that sample against trapezoidal steps damped with xmu 0.4 and at trtol 1.
+     - That sample run again on gear (register 10010110, wake 1, design failure notes), and the
+       register rows of D3 at every corner.

@@ -19,30 +19,30 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 7370d8b on a clean clone, unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), as the pending list says. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 64cf6d8 on a clean clone, unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), as the pending list says, and they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.17 (ff_hot), 0.43 (tt), 1.18 us (ss_cold), on gear steps (`signoff sim` of commit 1bba5be, one corner a run) | every corner, extracted core | met |
-| wake_0111 | wake at most 0 | 0 at every corner, register 10010111, on gear steps (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
-| wake_1110 | wake at most 0 | 0 at every corner, register 10011110, on gear steps (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
-| wake_0110_edges, _0111, _1110 and _register (the project's own) | exactly 8 det falling edges, no register bit unlike the packet | 8 and 0 for the three packets at every corner (`signoff sim` of commit 1bba5be) | every corner, extracted core | met |
-| wake_0100_tt (the project's own) | wake at most 0 | 0 | tt, extracted core | met |
-| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | at ff_hot wake14_0110 printed 10010110 but wake stayed low; the register, read on the same trapezoidal steps, lost two bits between the fourth and fifth shifts (`signoff sim` at ff_hot); not run yet on gear | every corner, extracted core | 0110 missed at ff_hot, pending |
-| idle_power | at most 500 nW | 262.8 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
-| noise | at most 1000 uV rms | 698.9 (tt), 689.9 (ss_cold), 770.9 (ff_hot) | every corner, extracted core | met |
-| threshold | 5 to 27 mV | 10.7 (ff_hot), 12.2 (tt), 14.0 (ss_cold) | every corner, extracted core | met |
-| threshold_mismatch | 5 to 27 mV | 10.1 to 18.7 mV over 20 samples | tt, 20 samples, extracted core | met |
-| dac_step_min | at least 2 mV | 2.31 (ff_hot), 2.80 (tt), 2.91 (ss_cold), each code held 20 us, in the CI run of 342a172; in the CI run of 7370d8b, with 5 us holds, 1.89 (ff_hot), 1.96 (ss_cold), 2.14 (tt) | every corner, extracted core | met |
-| dac_step_max | at most 4.8 mV | 2.85 (ff_hot), 3.17 (tt), 3.06 (ss_cold) with 20 us holds, CI run of 342a172 | every corner, extracted core | met |
+| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.17 (ff_hot), 0.43 (tt), 1.18 us (ss_cold) | every corner, extracted core | met |
+| wake_0111 | wake at most 0 | 0 at every corner, register 10010111 | every corner, extracted core | met |
+| wake_1110 | wake at most 0 | 0 at every corner, register 10011110 | every corner, extracted core | met |
+| wake_0110_edges, _0111, _1110 and their _register rows (the project's own) | exactly 8 det falling edges, no register bit unlike the packet after any shift or at the end | 8 and 0 for the three packets at every corner | every corner, extracted core | met |
+| wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
+| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
+| idle_power | at most 500 nW | 262.75 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
+| threshold | 5 to 27 mV | 12.24 (tt, trip code 11), 13.97 (ss_cold, 10), 10.69 (ff_hot, 15) | every corner, extracted core | met |
+| threshold_mismatch | 5 to 27 mV | 10.07 to 18.67 mV over 20 samples | tt, 20 samples, extracted core | met |
+| dac_step_min | at least 2 mV | 2.80 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
+| dac_step_max | at most 4.8 mV | 3.17 (tt), 3.06 (ss_cold), 2.85 (ff_hot) | every corner, extracted core | met |
 | delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | core_delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
-| calibration_time | at most 100 us | 55.3 to 55.5 | every corner, extracted core | met |
+| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold), 55.32 (ff_hot) | every corner, extracted core | met |
 | calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner, extracted core | met |
 | bias_startup | at most 20 us | 17.4 (tt), 19.3 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The packet benches print per-bit figures. D ranged over 2.22 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.18 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.11 to 0.16 us before the next burst at tt, 0.28 us at ff_hot and 0.45 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.50 to 0.75 us against the plan's 0.45 us: the drawn wiring slows the detector's falling edge (design failure notes). Every bit was read right, and all three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair.
+The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures. The final code of the search is the same in the threshold bench and in every packet bench: 15 at tt, 14 at ss_cold and 19 at ff_hot. D ranged over 2.23 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.17 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.13 to 0.20 us before the next burst at tt, 0.27 to 0.28 us at ff_hot and 0.47 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.48 (ss_cold), 0.71 to 0.74 (tt) and 0.65 to 0.66 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (-0.02 to -0.07 mV on the threshold bench).
 
 The drawn core is 263.3 um by 250.5 um with 2,063 fF of extracted wiring (core.wiring_fF in the same CI run). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
@@ -89,6 +89,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 | `make corners` | the packet and block benches at ss_cold and ff_hot, outside CI |
 | `make crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
 | `make blocks` | the rectifier, clamp and decoder benches at the three corners, outside CI |
+| `make stretch` | the 14 mV stretch packets at the three corners, outside CI, recorded in `doc/stretch.rst` |
 
 `.ci/run` installs what the project uses and runs `make check`.
 
@@ -98,20 +99,37 @@ The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body
 
 On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; `signoff run` notes this for the noise and dac benches. The transient runs 200 us in the noise and dac benches and 500 us in the threshold bench, whose trim at ss_cold ended a code lower after 200 us and 300 us (design failure notes).
 
-The CI run of commit 7370d8b on a clean clone took about 67 minutes on the 8-core machine (04:56 to 06:03 UTC by the clock of the run's shell) and spent 24,430 CPU-seconds (407 CPU-minutes) in the receiver's benches, as its wall-time report printed; the drawn core's configuration took about 7 minutes more. The packet runs took 12 to 14 CPU-minutes each on the extracted core on the trapezoidal steps of that run, and take about 20 on gear (1174 s for wake_0111 and 1187 s for wake_0110 at tt, each a run on one thread of `signoff sim` at commit f6a64f0), which adds about 2 CPU-hours over the packet runs of CI. The threshold samples take about 4 minutes each, most of it in the 500 us operating point. That is twice the budget of 200 CPU-minutes and 30 minutes, and stands in the pending list. The DAC bench now holds each code 20 us, which adds about 8 CPU-minutes a corner.
+The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. The host clock stops 1 us before the packet. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
+
+The CI run of commit 64cf6d8 on a clean clone took 3,130 s on the 8-core machine, as .ci/run printed, of which about 7 minutes at its start shared the machine with one hand run of a packet deck. Its wall-time report gave 16,709 CPU-seconds in the receiver's benches and 1,147 in the core's, 297.6 CPU-minutes in all:
+
+| Bench | Runs | CPU-seconds |
+|---|---|---|
+| threshold | 23 | 5,330 |
+| wake_0110, wake_0111, wake_1110 | 9 | 6,601 (704 to 767 each) |
+| wake_0100 | 1 | 743 |
+| dac | 3 | 970 |
+| calibration | 3 | 967 |
+| idle | 1 | 955 |
+| startup | 6 | 543 |
+| delay_line | 3 | 496 |
+| noise | 3 | 104 |
+| core's delay_line, with the planted ramp fault | 6 | 1,147 |
+
+That is half as much again as the budget of 200 CPU-minutes, and at 2 cores the run would take about 2.5 hours. The packet runs on gear cost 12 to 13 CPU-minutes each, about what they cost on trapezoidal steps before the calibration change, and the threshold samples about 4 each, of which the 500 us transient operating point takes about 33 s at tt (a hand run of the operating point of one sample's deck). The earlier CI run of commit 7370d8b took about 67 minutes and 407 CPU-minutes in the receiver's benches, with the 14 mV packets in CI. The shortfall stands in the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: tank, rectifier, clamp, bias, detector, dac, delay_line, decoder, then core and the top `daywur` |
-| `benches/` | ngspice testbenches, one a row, the packet decks' shared body (`packet_body.sp`), the threshold's trim search, the SAR's d_cosim wrapper and the crossings configuration |
+| `benches/` | ngspice testbenches, one a row, the packet decks' shared body (`packet_body.sp`), the threshold's trim search, the SAR's d_cosim wrapper and the crossings and stretch configurations |
 | `rtl/` | the SAR in SystemVerilog |
 | `flow/` | the SAR's synthesis script |
 | `daywur/` | device tables, the gate-netlist generator and the wall-time report |
 | `tests/` | pytest tests, with `cases/` for inputs written here |
 | `signoff/` | the sign-off configurations of the receiver and the core, the locked limit tables and the pending list |
 | `layout/` | the core's gdstk script |
-| `doc/` | the design review tables, the design failure notes, the crossings record and the layout plot |
+| `doc/` | the design review tables, the design failure notes, the crossings and stretch records and the layout plot |
 
 `model/` is reserved for the real-number model, which does not exist yet.
