@@ -765,3 +765,15 @@ tolerance and the clock stop applied. It gave code 15, cal_done at 64.5033 us, 8
 edges, the register at 10010110, wake 1 and a margin of 0.42994 us, against 0.42972 us without
 the change, in 752 CPU-seconds. The run without the change took 1,187 s, but on a machine with
 about eight other runs beside it, so the saving on gear is not measured like for like.
+
+Register read stopped by a node below ground
+--------------------------------------------
+
+The first packet body that read the register tested each level read against 0 V to tell a
+failed measurement from a real one. In ``signoff sim signoff/daywur.toml wake_1110 --corner
+ss_cold`` (extracted core, gear steps, bench of commit f6a64f0) a register bit at logic 0 read a
+few microvolts below ground after the sixth shift, the bench took it for a failed read and
+stopped, although it had counted 8 edges and the register was right through the fifth shift.
+Fix: the failed-read sentinel is -1 V and reads are tested against it (commit 52faf26). The same
+packet then gave 8 edges, register 10011110 and wake 0 at ss_cold, and the CI run of commit
+64cf6d8 read every packet at every corner.
