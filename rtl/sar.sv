@@ -26,7 +26,7 @@ module sar (
 
     logic [1:0] reset_sync;
     logic       run_n;
-    logic [1:0] det_sync;
+    logic       det_sample;
     logic       det_seen;
 
     logic [2:0] state;
@@ -49,12 +49,16 @@ module sar (
 
     assign run_n = reset_sync[1];
 
-    // det is asynchronous and can sit mid-rail at the trip code
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) det_sync <= 2'b00;
-        else        det_sync <= {det_sync[0], det};
+    // det is asynchronous and can sit mid-rail at the trip code. It is sampled
+    // on the falling clock edge 3.5 us into each 4 us trial, in the trial's last
+    // microsecond, when the DAC has settled; the decision on the rising edge at
+    // the trial's end reads that flip-flop after half a period (500 ns) of
+    // resolution time, which is the synchroniser's second stage.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) det_sample <= 1'b0;
+        else        det_sample <= det;
 
-    assign det_seen = det_sync[1];
+    assign det_seen = det_sample;
 
     // trial arithmetic
     assign kept = det_seen ? code : result;

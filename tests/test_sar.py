@@ -45,6 +45,8 @@ def test_rtl_passes_the_bench(tmp_path):
     ("localparam logic [4:0] SETTLE_LAST = 5'd21;", "localparam logic [4:0] SETTLE_LAST = 5'd22;"),
     ("cal_fail <= 1'b0;\n", "\n"),
     ("boost <= 1'b0;\n", "\n"),
+    ("always_ff @(negedge clk or negedge rst_n)\n        if (!rst_n) det_sample",
+     "always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n) det_sample"),
 ])
 def test_bench_catches_a_slip(tmp_path, original, slip):
     text = RTL.read_text()

@@ -43,8 +43,15 @@ module sar_tb;
         else if (!(hysteresis && code == trip + 1)) det_model = 1'b0;
     end
 
-    // detector delay, well inside the 4 us hold
-    assign #200 det = burst | det_model;
+    // detector delay, well inside the 4 us hold, or a slow detector (with its DAC)
+    // that reads right only 3.2 us after each code change, inside the trial's
+    // last microsecond
+    bit slow_detector = 1'b0;
+    logic det_fast;
+    logic det_slow;
+    assign #200 det_fast = burst | det_model;
+    assign #3200 det_slow = burst | det_model;
+    assign det = slow_detector ? det_slow : det_fast;
 
     // unknown outputs, watched from the first reset on
     int unknown_outputs = 0;
@@ -222,6 +229,12 @@ module sar_tb;
         // bursts in both searches
         run_case(10, 1'b0, 0, 7, 21, 21, 1'b1, 1'b1);
         run_case(10, 1'b0, 6, 7 + 6, 15, 15, 1'b1, 1'b1);
+
+        // a detector that settles late in each trial, without bursts
+        slow_detector = 1'b1;
+        for (int t = 1; t <= 26; t += 5)
+            run_case(t, 1'b0, NONE, NONE, trimmed(t), trimmed(t), 1'b0, 1'b0);
+        slow_detector = 1'b0;
 
         // reset in mid-search, then a clean calibration
         cases++;
