@@ -1,39 +1,47 @@
-threshold dac, det_n at every code with the detector attached
+threshold dac, det_n at every code with the detector attached, and its settling in the search
 vdd vdd 0 {vdd}
 * the core with det_p at ground; det_n is the core's node between the dac and the detector
-xcore 0 c4 c3 c2 c1 c0 det dly gap pb vdd 0 core
+xcore 0 code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
 
-* binary count, one code every 20 us, through the source resistance of a cell output.
-* Each level is read once settled: on the extracted core a code change that turns low bits off
-* and a higher bit on kicks pb, and det_n then settles over more than 10 us (at ff_hot the step
-* from code 14 to 15 read 1.89 mV at 4.9 us, 1.92 mV at 9.9 us and 2.3 mV at 19.9 us). The SAR's
-* 4 us trials see the unsettled level, which the threshold rows carry.
-vc0 s0 0 pulse(0 {vdd} 20u 1n 1n {20u-1n} 40u)
-vc1 s1 0 pulse(0 {vdd} 40u 1n 1n {40u-1n} 80u)
-vc2 s2 0 pulse(0 {vdd} 80u 1n 1n {80u-1n} 160u)
-vc3 s3 0 pulse(0 {vdd} 160u 1n 1n {160u-1n} 320u)
-vc4 s4 0 pulse(0 {vdd} 320u 1n 1n {320u-1n} 640u)
-rc0 s0 c0 1k
-rc1 s1 c1 1k
-rc2 s2 c2 1k
-rc3 s3 c3 1k
-rc4 s4 c4 1k
+* code from the control script, each bit through the source resistance of a cell output
+vcode code 0 dc 0
+bc0 c0 0 v = {vdd}*floor(v(code)/1 + 0.01 - 2*floor(v(code)/2 + 0.005))
+bc1 c1 0 v = {vdd}*floor(v(code)/2 + 0.01 - 2*floor(v(code)/4 + 0.005))
+bc2 c2 0 v = {vdd}*floor(v(code)/4 + 0.01 - 2*floor(v(code)/8 + 0.005))
+bc3 c3 0 v = {vdd}*floor(v(code)/8 + 0.01 - 2*floor(v(code)/16 + 0.005))
+bc4 c4 0 v = {vdd}*floor(v(code)/16 + 0.01 - 2*floor(v(code)/32 + 0.005))
+rc0 c0 code0 1k
+rc1 c1 code1 1k
+rc2 c2 code2 1k
+rc3 c3 code3 1k
+rc4 c4 code4 1k
 
-.tran 10n 640u
+.tran 10n 800u 0 100n
 .save v(xcore.det_n)
 .control
 * The operating point is a 200 us transient at full supply from an empty circuit, because Newton,
 * gmin and source stepping find none on the extracted core. The default 10 us left vref
 * unsettled, and 200 us gave the steps of 500 us within 2 uV at tt.
 optran 0 0 0 100n 200u 0
-run
+
+* count, each code held 20 us and read settled. On the extracted core a code change that turns
+* low bits off and a higher bit on kicks pb, and det_n then settles over more than 10 us at ff_hot.
 let level = vector(32)
 let code = 0
+let finish = 20u
+stop when time = $&finish
+run
 while code lt 32
-  let t = code*20u + 19.9u
-  meas tran settled find v(xcore.det_n) at=$&t
+  let before = finish - 100n
+  meas tran settled find v(xcore.det_n) at=$&before
   let level[code] = settled
   let code = code + 1
+  if code lt 32
+    alter vcode dc = $&code
+    let finish = finish + 20u
+    stop when time = $&finish
+    resume
+  end
 end
 
 * every step, the smallest and the largest
@@ -46,8 +54,38 @@ end
 let step_min_mv = vecmin(step)*1e3
 let step_max_mv = vecmax(step)*1e3
 let full_scale_mv = level[31]*1e3
+let step_mean = level[31]/31 - level[0]/31
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "full_scale_mv = $&full_scale_mv"
+
+* searches as the sar makes them, 4 us a trial, det_n read where the sar samples det, 3.5 us
+* into the trial: a search to 10 with its re-test and trim, one to 15, and one that runs down
+* to 0, retries and runs up to 31
+compose trials values 0 16 8 12 10 11 9 12 15 16 8 12 14 15 14 17 20 16 8 4 2 1 0 3 16 24 28 30 31 30 31 0
+alter vcode dc = 0
+let finish = finish + 20u
+stop when time = $&finish
+resume
+let worst = 0
+let index = 1
+while index lt length(trials)
+  let code = trials[index]
+  let jump = trials[index-1]
+  alter vcode dc = $&code
+  let finish = finish + 4u
+  stop when time = $&finish
+  resume
+  let sample = finish - 0.5u
+  meas tran sampled find v(xcore.det_n) at=$&sample
+  let error = abs(sampled - level[code])/step_mean
+  echo "settling from $&jump to $&code: $&error of a step"
+  if error gt worst
+    let worst = error
+  end
+  let index = index + 1
+end
+let settle_steps = worst
+echo "settle_steps = $&settle_steps"
 .endc
 .end

@@ -1,7 +1,9 @@
-"""Threshold after trim: det at every code on the transistors, the search's decisions from
-rtl/sar.sv in Icarus, then the trip of the final code by a slow sweep of det_p.
+"""Threshold after trim: the SAR's search replayed on the transistors at its own timing, then the
+trip of the final code by a slow sweep of det_p, in one run of each corner and mismatch sample.
 
-Run by signoff as a command bench, once for each corner and mismatch sample.
+Run by signoff as a command bench. The codes of the run follow the SAR's rules in the control
+script, and rtl/sar.sv in Icarus then gets det as the run sampled it in each trial: its codes, final
+code and cal_fail must be the run's, or the bench fails.
 """
 
 import os
@@ -15,35 +17,28 @@ sys.path.insert(0, str(ROOT))
 
 from daywur import spice, threshold  # noqa: E402
 
+TRIAL_US = 4.0
+SAMPLE_US = 3.5
+TRIM_US = 1.0
 HOLD_US = 4.0
-EDGE_US = 0.01
-SAMPLE_BEFORE_US = 0.1
 PROBE_MV = 36.0
 PROBE_OHM = 10e3
 RAMP_US = 72.0
 LIFT_MV = 27.0
-SAME_UV = 10.0
-
-
-# the first point of both runs, at code 0, shows that the sample's mismatch was kept
-START = [
-    "let start_pb = v(pb)[0]",
-    "let start_reference = v(xcore.det_n)[0]",
-    "echo start $&start_pb $&start_reference",
-]
-SAVE_START = "v(pb)"
+MAX_TRIALS = 14
 
 # The supply is full from the start. Newton, gmin and source stepping find no operating point on the
 # extracted core, and ngspice's default 10 us transient left vref unsettled, so a 500 us one stands in.
-OPERATING_POINT = ["optran 0 0 0 100n 500u 0"]
+OPERATING_POINT = "optran 0 0 0 100n 500u 0"
 
 
-def front_end(title):
-    """The receiver's front end at rest, sar outputs replaced by code sources through 1 kohm."""
+def deck(vdd):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return [
-        title,
+    stop = TRIAL_US * (MAX_TRIALS + 1) + TRIM_US + HOLD_US + 2 * RAMP_US
+    ramp = f"(time - v(start)*1e-6)/{RAMP_US:g}u"
+    lines = [
+        "threshold search replayed at the sar's timing, then det_p swept at the final code",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -60,77 +55,132 @@ def front_end(title):
         "xrect rf det_p pb boost vdd 0 rectifier",
         "vboost boost 0 0",
         "xclamp det_p 0 clamp",
-        "iprobe 0 det_p dc 0",
-        "vcode code 0 0",
+        "",
+        "* code from the control script, each bit through the source resistance of a cell output",
+        "vcode code 0 dc 0",
         *[line for bit in range(5) for line in
           (f"bc{bit} c{bit} 0 v = {{vdd}}*floor(v(code)/{2 ** bit} + 0.01 - 2*floor(v(code)/{2 ** (bit + 1)} + 0.01/2))",
            f"rc{bit} c{bit} code{bit} 1k")],
+        "",
+        "* probe at det_p's rest until the sweep, whose start the control script sets",
+        "* A voltage ramp, because the ladder's reverse current under mismatch held a current probe",
+        "* under 27 mV in some samples.",
+        "vrest rest 0 dc 0",
+        "vstart start 0 dc 1e6",
+        f"bprobe probe 0 v = v(rest) + {PROBE_MV:g}m*max(0, min({ramp}, 2 - {ramp}))",
+        f"rprobe probe det_p {PROBE_OHM:g}",
+        "",
         "* the core, with the delay line on det as in the receiver",
         "xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core",
         "",
-    ]
-
-
-def levels_deck():
-    """Codes 0 to 31 in turn, each held as long as a trial of the search."""
-    points = " ".join(f"{code * HOLD_US:g}u {max(code - 1, 0)} {code * HOLD_US + EDGE_US:g}u {code}"
-                      for code in range(threshold.CODES))
-    stop = threshold.CODES * HOLD_US
-    samples = " ".join(f"{(code + 1) * HOLD_US - SAMPLE_BEFORE_US:g}u" for code in range(threshold.CODES))
-    lines = front_end("threshold search, det at every code at rest")
-    lines = [line if not line.startswith("vcode") else f"vcode code 0 pwl({points})" for line in lines]
-    lines += [
         f".tran 20n {stop:g}u 0 100n",
-        f".save v(det) v(xcore.det_n) v(det_p) v(code) {SAVE_START}",
+        ".save v(det) v(xcore.det_n) v(det_p) v(code)",
         ".control",
         "set num_threads=1",
-        *OPERATING_POINT,
+        OPERATING_POINT,
+        f"let half = {vdd / 2:g}",
+        "",
+        "* settled at code 0, as after the sar's settling clocks",
+        f"let begin = {TRIAL_US:g}u",
+        "stop when time = $&begin",
         "run",
-        *START,
-        "compose at values " + samples,
+        "",
+        "* search, then the re-test of result - 1 and result + 2, once more after a failed re-test",
+        "let state = 1",
+        "let bit = 16",
+        "let result = 0",
+        "let low_ok = 0",
+        "let retried = 0",
+        "let failed = 0",
+        "let setting = 16",
         "let k = 0",
-        "while k lt length(at)",
-        "  let when = at[k]",
-        "  meas tran level_det find v(det) at=$&when",
-        "  meas tran level_ref find v(xcore.det_n) at=$&when",
-        "  meas tran level_in find v(det_p) at=$&when",
-        "  meas tran level_code find v(code) at=$&when",
-        "  echo level $&level_code $&level_det $&level_ref $&level_in",
+        "let finish = begin",
+        "while state lt 4",
+        f"  if k ge {MAX_TRIALS}",
+        "    echo \"the search ran past its trials\"",
+        "    quit 1",
+        "  end",
+        "  alter vcode dc = $&setting",
+        f"  let finish = begin + (k + 1)*{TRIAL_US:g}u",
+        "  stop when time = $&finish",
+        "  resume",
+        f"  let when = finish - {TRIAL_US - SAMPLE_US:g}u",
+        "  meas tran sampled find v(det) at=$&when",
+        "  meas tran sampled_n find v(xcore.det_n) at=$&when",
+        "  let high = sampled gt half",
+        "  echo trial $&k $&setting $&sampled $&sampled_n",
+        "  if state eq 1",
+        "    if high",
+        "      let result = setting",
+        "    end",
+        "    if bit eq 1",
+        "      let state = 2",
+        "      let setting = result - 1",
+        "      if result eq 0",
+        "        let setting = 0",
+        "      end",
+        "    else",
+        "      let bit = bit/2",
+        "      let setting = result + bit",
+        "    end",
+        "  else",
+        "    if state eq 2",
+        "      let low_ok = high",
+        "      let state = 3",
+        "      let setting = result + 2",
+        "      if result gt 29",
+        "        let setting = 31",
+        "      end",
+        "    else",
+        "      let passed = low_ok and not high",
+        "      if passed or retried",
+        "        let state = 4",
+        "        let failed = not passed",
+        "      else",
+        "        let state = 1",
+        "        let retried = 1",
+        "        let bit = 16",
+        "        let result = 0",
+        "        let setting = 16",
+        "      end",
+        "    end",
+        "  end",
         "  let k = k + 1",
         "end",
-        ".endc",
-        ".end",
         "",
-    ]
-    return "\n".join(lines)
-
-
-def sweep_deck(code, vdd, rest):
-    """det_p lifted and lowered slowly at the final code, from its own rest level."""
-    lines = front_end(f"threshold search, det_p swept at code {code}")
-    start = HOLD_US
-    lines = [line if not line.startswith("vcode") else
-             f"vcode code 0 pwl(0 0 {start:g}u 0 {start + EDGE_US:g}u {code})" for line in lines]
-    # a voltage ramp, because the ladder's reverse current under mismatch held a current probe
-    # under 27 mV in some samples
-    top = rest + PROBE_MV * 1e-3
-    lines = [line if not line.startswith("iprobe") else
-             f"vprobe probe 0 pwl(0 {rest:.4e} {2 * start:g}u {rest:.4e} {2 * start + RAMP_US:g}u {top:.4e} "
-             f"{2 * start + 2 * RAMP_US:g}u {rest:.4e})\nrprobe probe det_p {PROBE_OHM:g}" for line in lines]
-    lines += [
-        f".tran 20n {2 * start + 2 * RAMP_US:g}u 0 100n",
-        f".save v(det) v(xcore.det_n) v(det_p) {SAVE_START}",
-        ".control",
-        "set num_threads=1",
-        *OPERATING_POINT,
-        "run",
-        *START,
-        f"meas tran reference find v(xcore.det_n) at={2 * start - SAMPLE_BEFORE_US:g}u",
-        "meas tran top max v(det_p)",
-        f"meas tran trip when v(det)={vdd / 2:g} rise=1 from={2 * start:g}u",
-        f"meas tran release when v(det)={vdd / 2:g} fall=1 from=$&trip",
+        "* trim one clock after the last decision",
+        "let setting = result + 5",
+        "let over = setting gt 31",
+        "if over",
+        "  let setting = 31",
+        "end",
+        "let cal_fail = failed or (result eq 0) or over",
+        f"let trim = finish + {TRIM_US:g}u",
+        "stop when time = $&trim",
+        "resume",
+        "alter vcode dc = $&setting",
+        "echo search $&setting $&cal_fail",
+        "",
+        "* det_p lifted and lowered slowly from its rest at the final code",
+        f"let sweep = trim + {HOLD_US:g}u",
+        "stop when time = $&sweep",
+        "resume",
+        "let now = length(time) - 1",
+        "let rest_level = v(det_p)[now]",
+        "let sweep_us = sweep*1e6",
+        "alter vrest dc = $&rest_level",
+        "alter vstart dc = $&sweep_us",
+        f"let last = sweep + {2 * RAMP_US:g}u",
+        "stop when time = $&last",
+        "resume",
+        "let before = sweep - 100n",
+        "meas tran reference find v(xcore.det_n) at=$&before",
+        "meas tran top max v(det_p) from=$&sweep",
+        "meas tran trip when v(det)=$&half rise=1 from=$&sweep",
+        "meas tran release when v(det)=$&half fall=1 from=$&trip",
         "meas tran det_p_trip find v(det_p) at=$&trip",
         "meas tran det_p_release find v(det_p) at=$&release",
+        "echo rest_level $&rest_level",
         "echo sweep $&reference $&top $&det_p_trip $&det_p_release",
         ".endc",
         ".end",
@@ -139,15 +189,16 @@ def sweep_deck(code, vdd, rest):
     return "\n".join(lines)
 
 
-def search(folder, mask):
-    """The SAR's own decisions on the det levels, in Icarus."""
+def replay(folder, trials):
+    """rtl/sar.sv in Icarus, given det as the run sampled it in each trial."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise threshold.ThresholdError(f"{tool} is not on the path")
+    sequence = sum(1 << k for k, (_, high) in enumerate(trials) if high)
     image = folder / "search.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "threshold_search.sv"),
                     str(ROOT / "rtl" / "sar.sv")], check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image), f"+det_high={mask:08x}"],
+    result = subprocess.run(["vvp", "-n", str(image), f"+det_seq={sequence:x}", f"+trials={len(trials)}"],
                             capture_output=True, text=True, timeout=120)
     (folder / "search.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -159,31 +210,30 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    log, _ = spice.run(levels_deck(), folder=folder, name="levels.sp", timeout=1200)
-    start = threshold.read_start(log)
-    levels = threshold.read_levels(threshold.level_rows(log))
-    mask = threshold.det_mask({code: row[0] for code, row in levels.items()}, vdd)
-    rest = levels[0][2]
-
-    final_code, cal_fail, visited = search(folder, mask)
-    trip_code = final_code - 4
-
-    log, _ = spice.run(sweep_deck(final_code, vdd, rest), folder=folder, name="sweep.sp", timeout=1200)
+    log, _ = spice.run(deck(vdd), folder=folder, name="search.sp", timeout=1200)
+    rows = threshold.trial_rows(log)
+    trials = [(round(code), level > vdd / 2) for _, code, level, _ in rows]
+    run_code, run_fail = threshold.read_run_search(log)
+    rest = threshold.read_rest(log)
     reference, top, trip, release = threshold.read_sweep(log)
-    if max(abs(a - b) for a, b in zip(threshold.read_start(log), start)) > SAME_UV * 1e-6:
-        raise threshold.ThresholdError("the two runs differ at code 0, so the sample's mismatch was not kept")
+
+    final_code, cal_fail, visited = replay(folder, trials)
+    if visited != [code for code, _ in trials]:
+        raise threshold.ThresholdError(f"the RTL visited {visited}, the run {[code for code, _ in trials]}")
+    if (final_code, cal_fail) != (run_code, run_fail):
+        raise threshold.ThresholdError(f"the RTL ended at code {final_code}, cal_fail {cal_fail}, "
+                                       f"the run at code {run_code}, cal_fail {run_fail}")
     if top - rest < LIFT_MV * 1e-3:
         raise threshold.ThresholdError(f"the probe lifted det_p less than {LIFT_MV} mV above rest")
 
-    for code in visited:
-        print(f"visited code {code}: det {levels[code][0]:.3f} V, det_n {levels[code][1] * 1e3:.2f} mV")
+    for k, code, level, level_n in rows:
+        print(f"trial {k:.0f} code {code:.0f}: det {level:.3f} V, det_n {level_n * 1e3:.2f} mV at {SAMPLE_US} us")
     print(f"above_rest_mv = {(trip - rest) * 1e3:.3f}")
     print(f"rest_mv = {rest * 1e3:.4f}")
     print(f"final_code = {final_code}")
-    print(f"trip_code = {trip_code}")
+    print(f"trip_code = {final_code - 4}")
     print(f"offset_mv = {(reference - trip) * 1e3:.3f}")
     print(f"hysteresis_mv = {(trip - release) * 1e3:.3f}")
-    print(f"step_mv = {(levels[31][1] - levels[0][1]) / 31 * 1e3:.3f}")
     print(f"cal_fail = {cal_fail}")
     return 0
 

@@ -3,11 +3,13 @@
 module threshold_search;
 
     localparam int PERIOD = 1000;
+    localparam int TRIAL = 4 * PERIOD;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic [31:0] det_high;
-    logic        det;
+    logic [63:0] det_seq;
+    int          trials;
+    logic        det = 1'b1;
     logic [4:0]  code;
     logic        dec_rst_n;
     logic        cal_done;
@@ -27,20 +29,25 @@ module threshold_search;
 
     always #(PERIOD / 2) clk = !clk;
 
-    // det as the transistors gave it at each code, well inside the 4 us hold
-    assign #200 det = det_high[code];
-
-    always @(code)
-        if (rst_n) $display("visited = %0d", code);
-
+    // det as the transistors gave it in each trial, unknown past the run's last trial
     initial begin
-        if (!$value$plusargs("det_high=%h", det_high)) begin
-            $display("error: no +det_high given");
+        if (!$value$plusargs("det_seq=%h", det_seq) || !$value$plusargs("trials=%d", trials)) begin
+            $display("error: +det_seq and +trials are needed");
             $fatal(1);
         end
         #(PERIOD) rst_n = 1'b1;
+        wait (code != 5'd0);
+        for (int k = 0; k < trials; k++) begin
+            det = det_seq[k];
+            #1 $display("trial_code = %0d", code);
+            #(TRIAL - 1);
+        end
+        det = 1'bx;
+    end
+
+    initial begin
         fork : wait_done
-            @(posedge cal_done);
+            wait (cal_done === 1'b1);
             #(120 * PERIOD);
         join_any
         disable wait_done;
@@ -50,7 +57,6 @@ module threshold_search;
         end
         $display("final_code = %0d", code);
         $display("cal_fail = %0d", cal_fail);
-        $display("done_us = %0.1f", $realtime / 1000.0);
         $finish;
     end
 
