@@ -22,8 +22,12 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .include circuits/daywur.sp
 .include benches/sar_cosim.sp
 
+* reltol 1e-4, as the packet benches calibrate: cal_done came at the same clock edge as at 1e-5
+* (55.50 us at tt) in 60% of the CPU time
+.option reltol=1e-4
 .tran 5n 110u 0 50n
 .save v(vdd) v(cal_done) v(cal_fail)
+.save v(xrx.code4) v(xrx.code3) v(xrx.code2) v(xrx.code1) v(xrx.code0)
 .control
 * nothing follows cal_done, so the run ends there, and cal_fail, set two clocks earlier, is read
 * just before it
@@ -38,5 +42,18 @@ meas tran fail_level find v(cal_fail) at=$&read
 let fail = fail_level gt half
 echo "done_us = $&done_us"
 echo "cal_fail = $&fail"
+
+* final code at cal_done
+let final_code = 0
+foreach bit 4 3 2 1 0
+  let level = -1e3
+  meas tran level find v(xrx.code{$bit}) at=$&read
+  if level lt -1
+    echo "code bit $bit not read"
+    quit 1
+  end
+  let final_code = final_code*2 + (level gt half)
+end
+echo "final_code = $&final_code"
 .endc
 .end

@@ -555,6 +555,14 @@ finds det at 1.08 V after 500 us, 0.33 V after 300 us and 0.19 V after 200 us, s
 decision there turns on where det is in its transition. This is open. At tt the 200 us run gave
 the same trip code (11) and 12.24 mV against 12.235 mV.
 
+The threshold bench has since become one run that replays the search's codes at the SAR's own
+timing (each code held 4 us and det read 3.5 us into it) and then sweeps det_p. On it, 200 us and
+500 us gave the same trials and final codes (15, 14 and 19 at tt, ss_cold and ff_hot) and
+thresholds of 12.214, 13.953 and 10.651 mV against 12.214, 13.954 and 10.665 mV (hand runs of
+benches/threshold.py on the extracted core, the corners' headers from the CI run of 64cf6d8).
+At ss_cold det read 1.08 V at code 9 after both. The bench now takes 200 us, which saves about
+14 CPU-s a sample.
+
 The stacks stay at 0.5 um fingers and the bias is unchanged, so the transient operating point
 stays in all three benches. This is open.
 
@@ -777,3 +785,20 @@ stopped, although it had counted 8 edges and the register was right through the 
 Fix: the failed-read sentinel is -1 V and reads are tested against it (commit 52faf26). The same
 packet then gave 8 edges, register 10011110 and wake 0 at ss_cold, and the CI run of commit
 64cf6d8 read every packet at every corner.
+
+Register bits lost at a charge tolerance of 1 fC
+------------------------------------------------
+
+To cut the packet benches' cost, the packet itself (after the calibration, which runs at 10 fC)
+was run at chgtol 1e-15 instead of 1e-16, gear steps and reltol 1e-4 unchanged. Hand runs of the
+wake_0110 deck that ``signoff sim`` writes (extracted core, one thread, RTL sampling det 2 us into a
+trial) gave at tt the register 10010110 and wake 1, but at ff_hot the register read 00010000 after
+the fifth shift and 10000110 at the end, five bits unlike the packet, and in ff_hot sample 1 it
+ended at 00001100. wake stayed low in both, and the runs cost no less CPU time on the loaded
+machine (789 to 867 s against 779 s for sample 1 at 1e-16). The storage nodes of the kit's
+flip-flops hold about 1 fF, so at 1 fC the step control no longer follows their charge, as it did
+not on trapezoidal steps. The packet benches keep chgtol 1e-16.
+
+Gear steps of order 3 (``maxord=3``) on the same three decks gave the same register, wake, margin
+(0.42994 us at tt, 0.17226 us at ff_hot, 0.11238 us in sample 1) and E as order 2, at the same cost
+(839 to 858 CPU-s), so the packet decks keep the default order.
