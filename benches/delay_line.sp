@@ -23,7 +23,11 @@ xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
 
 .control
 save vdd det dly gap xdecoder.shift_clock i(vcore)
-tran 2n 76u 0 10n
+
+* The step limit is 50 ns, because at 10 ns the 45 us of bias settling before the first burst
+* took half the steps, and the truncation error sets the steps at the edges. At 100 ns the run
+* stopped with timestep too small during the supply ramp at ss_cold.
+tran 2n 76u 0 50n
 meas tran supply find v(vdd) at=54u
 let half = supply/2
 

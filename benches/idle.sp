@@ -1,5 +1,19 @@
 idle power after calibration, clock stopped by the host, no carrier
 vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* The sar runs through d_cosim, which leaks nothing, so its gate netlist on the kit's cells adds
+* its leakage, held in reset with its clock low, because on transistors it stops ngspice at clock
+* edges. It shares nothing with the receiver but the ideal supply, so it gets a run of its own and
+* its 2,000 devices stay out of the calibration's short steps.
+.param gates_alone=1
+
+* the part under test on the measured supply
+vsense vdd part_vdd 0
+
+.if (gates_alone == 1)
+xleak 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail leak_boost part_vdd 0 sar_gates
+
+.else
 vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
 xpin_reset rst_n 0 cparasitic c=10f
@@ -18,24 +32,38 @@ rclear clear 0 1k
 lcoil 0 coil 4u
 rcoil coil rf 17.0
 
-* the receiver alone on the measured supply
-vsense vdd rx_vdd 0
-xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail rx_vdd 0 daywur
+xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail part_vdd 0 daywur
+.endif
+
 .include circuits/daywur.sp
 .include benches/sar_cosim.sp
-
-* The receiver's sar runs through d_cosim, which leaks nothing, so the sar's gate netlist on the
-* kit's cells sits on the measured supply too. It is held in reset with its clock low, because on
-* transistors it stops ngspice at clock edges.
-xleak 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail leak_boost rx_vdd 0 sar_gates
 .include build/sar/sar_gates.sp
 
 * the decoder is held in reset and the sar runs through d_cosim, so the looser tolerance is safe here
 .option reltol=1e-4
-.tran 5n 120u 0 50n
-.save v(vdd) v(cal_done) i(vsense)
 .control
-run
+
+* gate netlist alone, static once the supply has settled
+save v(vdd) i(vsense)
+tran 5n 120u 0 50n
+let ended = time[length(time)-1] gt 119.9e-6
+if ended eq 0
+  echo "the gate netlist's run stopped early"
+  quit 1
+end
+meas tran gates_current avg i(vsense) from=100u to=120u
+set gates_current = "$&gates_current"
+
+* receiver
+alterparam gates_alone=0
+reset
+save v(vdd) v(cal_done) i(vsense)
+tran 5n 120u 0 50n
+let ended = time[length(time)-1] gt 119.9e-6
+if ended eq 0
+  echo "the receiver's run stopped early"
+  quit 1
+end
 let half = v(vdd)[length(v(vdd))-1]/2
 meas tran done when v(cal_done)=$&half rise=1
 let late = done gt 95u
@@ -43,9 +71,11 @@ if late
   echo "calibration did not end before the idle window"
   quit 1
 end
-meas tran current avg i(vsense) from=100u to=120u
+meas tran receiver_current avg i(vsense) from=100u to=120u
 meas tran supply avg v(vdd) from=100u to=120u
+let current = receiver_current + $gates_current
 let power_nw = current*supply*1e9
+echo "current = $&current"
 echo "power_nw = $&power_nw"
 .endc
 .end

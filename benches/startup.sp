@@ -23,8 +23,9 @@ xunit unit pb unit_source vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u 
 rload unit 0 20k
 
 * The step is held to 20 ns on the fast ramp, because gear stopped with timestep too small
-* where det first rises at 0.95 V on that ramp.
-.tran 10n {stop} 0 {min(100n, ramp_us*2n)}
+* where det first rises at 0.95 V on that ramp. The 1 ms ramp is held to 200 ns, because at 1 us
+* it stopped the same way near 0.5 V.
+.tran 10n {stop} 0 {min(200n, ramp_us*2n)}
 .save v(vdd) v(stop) v(thermal) i(vsense) v(xcore.nb)
 .control
 run
@@ -33,8 +34,19 @@ let before = end - 1u
 meas tran final find i(vsense) at=$&before
 * the lowest supply corner is 1.08 V itself, so the crossing is taken a hair below it
 meas tran cross when v(vdd)=1.0799 rise=1
-let outside = abs(i(vsense) - final) gt 0.02*abs(final)
-let settled = vecmax(time*outside)
+
+* last exit from the 2% band, interpolated between its two timepoints so that the figure does not
+* move with the step size
+let excess = abs(i(vsense) - final) - 0.02*abs(final)
+let last = vecmax((excess gt 0)*vector(length(time)))
+let next = last + 1 - (last eq length(time) - 1)
+let excess_last = excess[$&last]
+let excess_next = excess[$&next]
+let settled = time[$&last]
+let bracketed = (excess_last gt 0)*(excess_next le 0)
+if bracketed
+  let settled = time[$&last] + (time[$&next] - time[$&last])*excess_last/(excess_last - excess_next)
+end
 let settle_us = (settled - cross)*1e6
 let early = settle_us lt 0
 if early

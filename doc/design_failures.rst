@@ -777,3 +777,21 @@ stopped, although it had counted 8 edges and the register was right through the 
 Fix: the failed-read sentinel is -1 V and reads are tested against it (commit 52faf26). The same
 packet then gave 8 edges, register 10011110 and wake 0 at ss_cold, and the CI run of commit
 64cf6d8 read every packet at every corner.
+
+Step limits that stopped the cheaper benches
+--------------------------------------------
+
+The idle, delay_line and startup benches were made cheaper by raising their step limits where
+nothing switches, on decks that `signoff sim` wrote for the extracted core. Three limits stopped
+ngspice with "timestep too small" and were not kept.
+
+- The delay_line deck at a 100 ns limit stopped at 4.86 us on det_p during the supply ramp at
+  ss_cold (hand run of the deck of ``signoff sim signoff/daywur.toml delay_line --corner
+  ss_cold``). It ran at tt and ff_hot, where the gap moved by up to 6.2 ns. The bench runs at
+  50 ns.
+- The startup deck on the 1 ms ramp at a 1 us limit stopped at 420 us on vdd at tt. It runs at
+  200 ns on that ramp and keeps 20 ns on the 10 us ramp.
+- The idle bench now simulates the SAR's gate netlist in a run of its own. At a 1 us limit that
+  run stopped at 2.05 us on the supply ramp, and its failed average printed 0 A as the leak, so
+  the power would have read low. That run now keeps the receiver's 50 ns limit, and both runs
+  fail the bench unless they reach 120 us.
