@@ -24,10 +24,10 @@ xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
 .control
 save vdd det dly gap xdecoder.shift_clock i(vcore)
 
-* The step limit is 50 ns, because at 10 ns the 45 us of bias settling before the first burst
-* took half the steps, and the truncation error sets the steps at the edges. At 100 ns the run
-* stopped with timestep too small during the supply ramp at ss_cold.
-tran 2n 76u 0 50n
+* The step limit is 20 ns, because at 10 ns the 45 us of bias settling before the first burst
+* took half the steps, and the truncation error sets the steps at the edges. At 50 ns the run
+* stopped with timestep too small at ss_cold as det first rose, on the core's tolerances.
+tran 2n 76u 0 20n
 meas tran supply find v(vdd) at=54u
 let half = supply/2
 

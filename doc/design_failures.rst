@@ -782,16 +782,24 @@ Step limits that stopped the cheaper benches
 --------------------------------------------
 
 The idle, delay_line and startup benches were made cheaper by raising their step limits where
-nothing switches, on decks that `signoff sim` wrote for the extracted core. Three limits stopped
+nothing switches, on decks that `signoff sim` wrote for the extracted core. Some limits stopped
 ngspice with "timestep too small" and were not kept.
 
 - The delay_line deck at a 100 ns limit stopped at 4.86 us on det_p during the supply ramp at
   ss_cold (hand run of the deck of ``signoff sim signoff/daywur.toml delay_line --corner
-  ss_cold``). It ran at tt and ff_hot, where the gap moved by up to 6.2 ns. The bench runs at
-  50 ns.
+  ss_cold``). It ran at tt and ff_hot, where the gap moved by up to 6.2 ns. At 50 ns it ran at
+  every corner with the receiver's options, but with the core's (reltol 1e-4, chgtol 1e-16) it
+  stopped at 55.32 us, as det first rose, at ss_cold, both clean and with the planted
+  ramp_unit_length fault (``signoff run signoff/core.toml --only faults``). The bench runs at
+  20 ns, which ran at ss_cold on both sets of options. The fault itself gives D of 1.51 us at tt
+  and 1.21 us at ff_hot at 50 ns, so core_delay still fails, but 1.82 us at ss_cold at 20 ns,
+  inside the row, so that corner alone would not catch it.
 - The startup deck on the 1 ms ramp at a 1 us limit stopped at 420 us on vdd at tt. It runs at
   200 ns on that ramp and keeps 20 ns on the 10 us ramp.
 - The idle bench now simulates the SAR's gate netlist in a run of its own. At a 1 us limit that
   run stopped at 2.05 us on the supply ramp, and its failed average printed 0 A as the leak, so
   the power would have read low. That run now keeps the receiver's 50 ns limit, and both runs
-  fail the bench unless they reach 120 us.
+  fail the bench unless they reach 120 us. At ss_cold the gate netlist's run still stopped at
+  4.19 us on leak_boost (``signoff sim signoff/daywur.toml idle --corner ss_cold``). The idle
+  rows are judged at tt alone, and the combined deck was never run at ss_cold, so whether the
+  gate netlist alone is the cause is not known.
