@@ -9,7 +9,7 @@
 
 * bit 0, 1 unit
 xu0_0 x0 pb vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc0 s0 pc x0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half a um per unit at minimum length leaves the units 0.13 V of drain at ff_hot
+xc0 s0 pc x0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half a um per unit at minimum length
 xs0 s0 code0 det_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 1, 2 units
@@ -59,10 +59,11 @@ xc4 s4 pc x4 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=16.7u pd=16
 xs4 s4 code4 det_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode gate
-* A unit at twice the length carries one unit copied from nb, so pc sits a diode drop and
-* n Vt ln 2 below vdd. The capacitor to vss holds pc against the cascodes' gate-drain charge,
-* and holds it low at power-up, so the groups conduct while pc is still rising.
-xpc pc pc vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A narrow diode at four times the unit's length carries one unit copied from nb, so pc sits
+* about n Vt ln 27 below pb and the units keep 0.13 V of drain at ss_cold (0.04 V with a diode
+* of twice the unit's length). The capacitor to vss holds pc against the cascodes' gate-drain
+* charge, and holds it low at power-up, so the groups conduct while pc is still rising.
+xpc pc pc vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpq_0 pc nb pq_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpq_1 pq_1 nb pq_2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpq_2 pq_2 nb pq_3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
