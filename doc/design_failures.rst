@@ -798,7 +798,7 @@ because it shrinks the kick and slows its recovery by the same factor, and 20 us
 leaves no room for it.
 
 Figures of hand runs of the dac deck at ff_hot on the schematic core (45 to 65 CPU-seconds each):
-1.13 steps as drawn before, 0.35 with the cascodes, 0.37 with 0.5 pF from pb to nb alone, 0.16
+1.13 steps as drawn before, 0.35 with the cascodes (pc from a diode of twice the unit's length), 0.37 with 0.5 pF from pb to nb alone, 0.16
 with both, and 0.18 with the cascodes and the delay line on an ideal copy of pb. The capacitor from
 pb to nb makes the K stack answer a kick at once, but on the extracted core (commit bbd0278) it
 held the start-up bench at tt to 48 us on a 10 us ramp and 132 us on a 1 ms ramp, against 20 us
@@ -806,7 +806,8 @@ held the start-up bench at tt to 48 us on a 10 us ramp and 132 us on a 1 ms ramp
 the units 37 mV of drain at ss_cold, and dac_step_min read 1.43 mV there.
 
 Still open: with the cascodes alone the extracted core reads settle_steps of 0.70 (tt), 0.80
-(ss_cold) and 0.56 (ff_hot), against a quarter step. What remains is the units' own drain swing
+(ss_cold) and 0.56 (ff_hot), against a quarter step, with every step 2.28 to 2.99 mV (``signoff
+sim`` of the dac bench on commit cf85213, 135 to 163 CPU-seconds a corner). What remains is the units' own drain swing
 on pb and the delay line's switching when det toggles near the trip, which reaches pb through
 bias_local. At ff_hot the same kicks also made det chatter at the trip code in some schematic runs,
-so that a count read there came out 1.6 mV short.
+so that a count read there came out 1.6 to 1.9 mV short.
