@@ -29,7 +29,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | wake_0110_edges, _0111, _1110 and their _register rows (the project's own) | exactly 8 det falling edges, no register bit unlike the packet after any shift or at the end | 8 and 0 for the three packets at every corner | every corner, extracted core | met |
 | wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
-| idle_power | at most 500 nW | 262.75 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| idle_power | at most 500 nW | 265.50 nW (`signoff sim` on commit cf85213), over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
 | noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 12.24 (tt, trip code 11), 13.97 (ss_cold, 10), 10.69 (ff_hot, 15) | every corner, extracted core | met |
 | threshold_mismatch | 5 to 27 mV | 10.07 to 18.67 mV over 20 samples | tt, 20 samples, extracted core | met |
