@@ -27,7 +27,7 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail rx_vdd 0 daywur
 * The receiver's sar runs through d_cosim, which leaks nothing, so the sar's gate netlist on the
 * kit's cells sits on the measured supply too. It is held in reset with its clock low, because on
 * transistors it stops ngspice at clock edges.
-xleak 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail leak_boost rx_vdd 0 sar_gates
+xleak 0 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail leak_boost rx_vdd 0 sar_gates
 .include build/sar/sar_gates.sp
 
 * the decoder is held in reset and the sar runs through d_cosim, so the looser tolerance is safe here
