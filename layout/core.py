@@ -59,8 +59,10 @@ DELAY_NMOS = ["xdly.xni", "xdly.xnl", "xdly.xnr1", "xdly.xnr2", "xdly.xngk1", "x
 # capacitors in the order of the devices above them
 CAPS = ["xdly.xcg", "xdly.xc", "xdly.xcl"]
 
-# turned over, gate side up, so that out meets in one channel between the two detector rows
-MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p"]
+# turned over, gate side up, so that out meets in one channel between the two detector rows,
+# and the ready buffer's first nmos so that started meets its gate above the bias nmos row and
+# stays out of the channel below, where nb's tracks run
+MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p", "xbias.xweak_n"]
 
 # The output stage of the delay line faces the other way, so that trip meets its gates in the
 # channel of the comparator and dly stays out of it. The gap output's first pair does the same for gap_trip.
