@@ -799,7 +799,8 @@ ready marks the loop's start, not a settled bias
 
 The comparator trips once the pb diode carries half of what the loop pulls from it, which happens
 soon after the loop starts. On the 10 us ramp ready rose 0.3 us after the supply crossed 1.08 V at
-tt, while pb took another 18 us to settle within 2 percent, and at ss_cold it rose at 3.3 us with
-pb settled at 19.8 us (startup bench, extracted core). A search that started a few clocks after
+tt, while pb took another 18.4 us to settle within 2 percent (startup bench, extracted core, first
+drawing of the buffer), and at ss_cold it rose at 3.3 us with pb settled at 19.8 us (the same
+bench on commit 0268e66). A search that started a few clocks after
 ready would still trim against a moving unit current. The SAR therefore counts 20 synchronised
 clocks of ready before the search, on top of the 24 settling clocks that boost needs.
