@@ -31,7 +31,7 @@ xclamp det_p 0 clamp
 * an empty circuit left the bias in its zero-current state.
 vlift sense det_p dc 0
 xdetector sense det_n pb det vdd 0 detector
-xdac code4 code3 code2 code1 code0 pb nb det_n vdd 0 dac
+xdac code4 code3 code2 code1 code0 pb det_n vdd 0 dac
 vtrim trim 0 dc 1 pwl(0 0 56u 0 56.01u 1)
 vbit4 bit4 0 dc 0
 vbit3 bit3 0 dc 0

@@ -828,37 +828,3 @@ ngspice with "timestep too small" and were not kept.
   4.19 us on leak_boost (``signoff sim signoff/daywur.toml idle --corner ss_cold``). The idle
   rows are judged at tt alone, and the combined deck was never run at ss_cold, so whether the
   gate netlist alone is the cause is not known.
-
-DAC changes kick pb past the SAR's sample
------------------------------------------
-
-``signoff sim signoff/daywur.toml dac --corner ff_hot`` on the extracted core (commit 5012407, 155
-CPU-seconds) read det_n up to 2.11 steps from its settled level at the SAR's sample, 3.5 us into
-a 4 us trial, after the change from 16 to 24 (1.72 from 0 to 16, 1.48 from 3 to 16). A group that
-is switched off floats its drain to vdd, and when its switch closes the drain falls by about
-1.1 V and pulls pb down through the units' gate-drain capacitance. pb recovers through its diode
-with a time constant of about 3 us, which the bias loop's positive feedback lengthens.
-
-Fix: every group drains through a cascode, whose gate pc is a narrow long diode fed with one unit
-copied from nb and held by 0.5 pF to vss, so that a switched group's units swing by only their
-drain headroom (about 0.13 V at ss_cold and 0.2 V at ff_hot). The dac's switched nets and nb are
-kept a free track from their neighbours in the layout, because the first drawing of the cascodes
-put 4.8 fF of wiring between s0 and pb and read 1.09 steps at ff_hot. Steering the off units to
-vss was not tried, because it costs 40 to 55 nA at idle. A reservoir on pb was rejected on paper,
-because it shrinks the kick and slows its recovery by the same factor, and 20 us of start-up
-leaves no room for it.
-
-Figures of hand runs of the dac deck at ff_hot on the schematic core (45 to 65 CPU-seconds each):
-1.13 steps as drawn before, 0.35 with the cascodes (pc from a diode of twice the unit's length), 0.37 with 0.5 pF from pb to nb alone, 0.16
-with both, and 0.18 with the cascodes and the delay line on an ideal copy of pb. The capacitor from
-pb to nb makes the K stack answer a kick at once, but on the extracted core (commit bbd0278) it
-held the start-up bench at tt to 48 us on a 10 us ramp and 132 us on a 1 ms ramp, against 20 us
-(256 CPU-seconds), so it was taken out. The same commit's diode of twice the unit's length left
-the units 37 mV of drain at ss_cold, and dac_step_min read 1.43 mV there.
-
-Still open: with the cascodes alone the extracted core reads settle_steps of 0.70 (tt), 0.80
-(ss_cold) and 0.56 (ff_hot), against a quarter step, with every step 2.28 to 2.99 mV (``signoff
-sim`` of the dac bench on commit cf85213, 135 to 163 CPU-seconds a corner). What remains is the units' own drain swing
-on pb and the delay line's switching when det toggles near the trip, which reaches pb through
-bias_local. At ff_hot the same kicks also made det chatter at the trip code in some schematic runs,
-so that a count read there came out 1.6 to 1.9 mV short.

@@ -72,11 +72,7 @@ RAMP_GATES = ["xdly.xca"]
 QUIET = {"xdly.bias_local", "xdly.ramp", "xdly.vref", "xdly.gap_ramp", "xdly.trip", "xdly.compare_a",
          "xdly.compare_b", "xdly.compare_tail", "xdly.ramp_tail", "xdly.gap_trip", "xdly.gap_compare_a",
          "xdly.gap_compare_b", "xdly.gap_compare_tail", "xdet.a", "xdet.b", "xdet.c", "xdet.out", "xdet.tail",
-         "det_p", "det_n", "xbias.ready", "xbias.nb", "xbias.rs", "xdac.pc"}
-
-# The dac's switched nets swing by up to 1.1 V next to pb, whose every fF of coupling kicked the
-# bias by millivolts, so they are kept a track away from it and from each other, as is nb.
-QUIET |= {"nb"} | {f"xdac.{net}{bit}" for net in ("s", "x") for bit in range(5)}
+         "det_p", "det_n", "xbias.ready", "xbias.nb", "xbias.rs"}
 
 # first served with a single track where a net meets a channel from both sides
 SHARED = ["xdet.out", "xdet.a", "xdet.b", "xdet.tail", "xdet.c", "xdly.trip", "xdly.compare_b", "xdly.compare_a",
@@ -430,9 +426,6 @@ def floorplan(devices):
     # the bias resistor and ready's capacitor are turned over under the bias nmos row
     bias_bottom = [dict(by_name.pop("xbias.xr"), flip=True), {"kind": "space", "x": READY_X},
                    dict(by_name.pop("xbias.xcr"), flip=True)]
-    # the dac's cascodes and their gate's diode beside the array, widest first
-    cascodes = [[by_name.pop(f"xdac.{n}") for n in names]
-                for names in (["xc4"], ["xc3", "xpc"], ["xc2", "xc1"], ["xc0"])]
     rest = list(by_name.values())
     delay = [d for d in rest if d["name"].startswith("xdly.")]
     others = [d for d in rest if not d["name"].startswith("xdly.")]
@@ -453,8 +446,6 @@ def floorplan(devices):
     pair_rows = [[dict(d, mirror=r != 1) for d in quad[r] + tails[3 * r:3 * r + 3]] for r in range(3)]
     left = [pair_rows[0] + detector_pmos, pair_rows[1], pair_rows[2], []]
     right = [bias_units[:3]] + [bias_units[3 + 2 * r:5 + 2 * r] for r in range(3)]
-    for row in range(4):
-        right[row] += cascodes[row]
     pmos_rows = [left[r] + [{"kind": "space", "x": DAC_X}] + dac[r] + right[r] for r in range(4)]
     return [
         bias_bottom,
@@ -619,10 +610,8 @@ def wire(draw, rows):
         ordered = sorted(p.x for p in pins)
         for left, right in zip(ordered, ordered[1:]):
             if right - left < PAD + 0.21:
-                # out to the pads' edges, because a drop that shares its neighbour's cut has no pad of
-                # its own and left a sliver under the minimum width beside the joining box
                 for layer in ("m2", "m3"):
-                    draw.box(layer, left - PAD / 2, y - PAD / 2, right + PAD / 2, y + PAD / 2)
+                    draw.box(layer, left, y - PAD / 2, right, y + PAD / 2)
         xs = [p.x for p in pins] + ([spine_x[net]] if net in spine_x else [])
         draw.horizontal("m3", y, min(xs) - 0.1, max(xs) + 0.1)
         if net in spine_x:

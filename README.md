@@ -13,7 +13,7 @@ Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32
                                          \--- dec_rst_n -------->          ^ id[3:0], clear
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv devices. The calibration logic is synthesisable SystemVerilog in `rtl/sar.sv`, mapped by Yosys onto the kit's standard cells. The core (bias, detector, DAC and delay line) is drawn by `layout/core.py`, a gdstk script that places the kit's PCell devices: the detector's input pair as a common-centroid cross-quad with dummies, the DAC's unit sources as a common-centroid array with the bias and delay-line units and the DAC's group cascodes beside it, and every rppd and rhigh resistor as one serpentine.
+Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv devices. The calibration logic is synthesisable SystemVerilog in `rtl/sar.sv`, mapped by Yosys onto the kit's standard cells. The core (bias, detector, DAC and delay line) is drawn by `layout/core.py`, a gdstk script that places the kit's PCell devices: the detector's input pair as a common-centroid cross-quad with dummies, the DAC's unit sources as a common-centroid array with the bias and delay-line units beside it, and every rppd and rhigh resistor as one serpentine.
 
 ![core layout](doc/core_layout.png)
 
@@ -29,12 +29,12 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | wake_0110_edges, _0111, _1110 and their _register rows (the project's own) | exactly 8 det falling edges, no register bit unlike the packet after any shift or at the end | 8 and 0 for the three packets at every corner | every corner, extracted core | met |
 | wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
-| idle_power | at most 500 nW | 265.50 nW (`signoff sim` on commit cf85213), over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| idle_power | at most 500 nW | 262.75 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
 | noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 12.24 (tt, trip code 11), 13.97 (ss_cold, 10), 10.69 (ff_hot, 15) | every corner, extracted core | met |
 | threshold_mismatch | 5 to 27 mV | 10.07 to 18.67 mV over 20 samples | tt, 20 samples, extracted core | met |
-| dac_step_min | at least 2 mV | 2.90 (tt), 2.90 (ss_cold), 2.28 (ff_hot), each code held 20 us (`signoff sim` on commit cf85213) | every corner, extracted core | met |
-| dac_step_max | at most 4.8 mV | 2.99 (tt), 2.99 (ss_cold), 2.71 (ff_hot) (`signoff sim` on commit cf85213) | every corner, extracted core | met |
+| dac_step_min | at least 2 mV | 2.80 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
+| dac_step_max | at most 4.8 mV | 3.17 (tt), 3.06 (ss_cold), 2.85 (ff_hot) | every corner, extracted core | met |
 | delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | core_delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold), 55.32 (ff_hot) | every corner, extracted core | met |
