@@ -295,13 +295,22 @@ nominal point and the trust that can be put in the packet benches.
        DAC group kicks pb and a step settles over more than 10 us at ff_hot.
      - minor
      - The decision in the last microsecond of the trial, on a DAC settled to a quarter step.
-     - Not built yet (``search_timing``).
+       rtl/sar.sv samples det on the falling clock edge 3.5 us into each trial. The DAC is
+       unchanged: cascodes under its groups gave 0.56 to 0.80 of a step, but a CI run of
+       them together with the bias's ready buffer stopped the calibration at ss_cold, and which
+       of the two caused it was not found (design failure notes).
+     - The SAR's Icarus bench with a detector that reads right only 3.2 us after each code
+       change, and a slip test that moves the sample to the rising edge. The threshold bench
+       replays the search at the SAR's timing on the extracted core, and the dac bench prints
+       the settling at the sample, whose row ``dac_settle`` is not met (2.11 to 2.92 steps
+       against a quarter, ``daywur:spec:dac_settle`` and ``search_timing``).
    * - D5
      - At ss with fast passives and 1.08 V the bias took 60 us to settle, while the search
        starts after a fixed 24 clocks.
      - serious
      - The search starts a few synchronised clocks after the bias's ready.
-     - Not built yet (``bias_ready``).
+     - Not built in this tree (``bias_ready``). A buffered ready and the SAR's wait were built
+       and passed their own benches, but failed CI together with the cascoded DAC.
    * - D6
      - The noise row is judged at code 12 with det_p at rest, not at the trip of the
        calibrated code, where the same method gave 903 uV at tt and 979 uV at ff_hot on the
