@@ -828,3 +828,19 @@ ngspice with "timestep too small" and were not kept.
   4.19 us on leak_boost (``signoff sim signoff/daywur.toml idle --corner ss_cold``). The idle
   rows are judged at tt alone, and the combined deck was never run at ss_cold, so whether the
   gate netlist alone is the cause is not known.
+
+Calibration stopped at ss_cold with the cascoded DAC and the bias's ready
+-------------------------------------------------------------------------
+
+The DAC's group cascodes (with their gate diode fed from nb) and the bias's buffered ready (with
+the SAR's wait for it) were each built and checked on their own, and then taken into one tree
+(commit 06e4b21). In the CI run of that commit on a clean clone, `signoff run signoff/core.toml`
+passed, but in the receiver's configuration the calibration bench at ss_cold stopped with
+"timestep too small" at 8.42 us on the supply ramp (trouble with node id3), the three packet
+benches at ss_cold stopped at 4.34 us, the noise bench's transient operating point failed at
+ff_hot, and wake_1110 at tt counted 7 det falling edges instead of 8 (register 01001111 after the
+seventh shift). Neither change had been run with the other at ss_cold, and the cause was not
+found in the time left. Both were taken out of the tree again (commits f430e4a and 7271c99), and
+remain on their own branches; the SAR's sample in the last microsecond, the threshold bench's replay and the cheaper
+benches stay. The run also showed the packet runs at tt and ff_hot at 862 to 936 CPU-s each,
+against 704 to 767 s in the CI run of 64cf6d8.
