@@ -43,7 +43,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | bias_startup | at most 20 us | 17.4 (tt), 19.3 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The search's final code agrees across the benches at each corner: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench (hand runs named above), in the calibration bench (`signoff sim` on commit 21acd6d, which now prints it) and in every packet bench of the CI run of 64cf6d8. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample.
+The search's final code agrees across the benches at each corner: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench (hand runs named above), in the calibration bench (`signoff sim` on commit 21acd6d, which now prints it) and in every packet bench of the CI run of 64cf6d8. With the SAR's sample moved to 3.5 us, `signoff sim` of wake_0110 and wake_1110 at ss_cold and wake_1110 at tt on commit 316539b read code 14, 14 and 15, 8 edges and the register right, and met their rows. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample.
 
 The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures. The final code of the search is the same in the threshold bench and in every packet bench: 15 at tt, 14 at ss_cold and 19 at ff_hot. D ranged over 2.23 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.17 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.13 to 0.20 us before the next burst at tt, 0.27 to 0.28 us at ff_hot and 0.47 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.48 (ss_cold), 0.71 to 0.74 (tt) and 0.65 to 0.66 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (-0.02 to -0.07 mV on the threshold bench).
 
