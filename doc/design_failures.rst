@@ -844,3 +844,29 @@ found in the time left. Both were taken out of the tree again (commits f430e4a a
 remain on their own branches; the SAR's sample in the last microsecond, the threshold bench's replay and the cheaper
 benches stay. The run also showed the packet runs at tt and ff_hot at 862 to 936 CPU-s each,
 against 704 to 767 s in the CI run of 64cf6d8.
+
+DAC not settled at the SAR's sample
+-----------------------------------
+
+With the SAR's sample moved to 3.5 us into each trial, the dac bench's replayed searches read
+det_n 2.48 (tt), 2.92 (ss_cold) and 2.11 (ff_hot) DAC steps from its settled level at the sample,
+the worst after the jumps 16 to 24, 0 to 16 and 3 to 16 (``signoff sim signoff/daywur.toml dac`` on
+commit 5012407, extracted core). Cause: a switched-off group's drain floats up to vdd, because its
+units stay on with pb on their gates, and when the group's switch closes the drain falls by about
+1.1 V and kicks pb through the units' gate-drain capacitance; pb then recovers through the bias's
+nA diode current over several microseconds. Cascodes under the groups, biased from a narrow diode
+fed from nb, cut the swing to 0.13 to 0.2 V and gave 0.70, 0.80 and 0.56 steps on the extracted
+core, and a 0.5 pF capacitor from pb to nb pushed the bias's start-up at tt to 48 us and was taken
+out (runs on a branch of their own). The cascodes were then taken out with the ready buffer after
+the CI run of 06e4b21 (note above), so this tree's DAC is unchanged and the row dac_settle is open.
+
+Control-script names that clash with saved nodes
+------------------------------------------------
+
+The first run of the replaying threshold bench (hand run at tt of commit 5012407's draft, extracted
+core) printed "alter: too many args" at every code change and never changed the code, so the
+sweep found no trip. The control script kept the code in a variable named ``code``, while the deck
+also saved ``v(code)``, so ``$&code`` expanded to the whole saved vector. The same run printed a
+line starting "rest" from ngspice's operating-point listing (the node ``rest``), which the bench
+read as its own rest level. Fix: the variable is ``setting`` and the bench prints ``rest_level``;
+the dac bench saves only det_n. The runs after the fix are those named in the README.

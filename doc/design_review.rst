@@ -303,7 +303,8 @@ nominal point and the trust that can be put in the packet benches.
        change, and a slip test that moves the sample to the rising edge. The threshold bench
        replays the search at the SAR's timing on the extracted core, and the dac bench prints
        the settling at the sample, whose row ``dac_settle`` is not met (2.11 to 2.92 steps
-       against a quarter, ``daywur:spec:dac_settle`` and ``search_timing``).
+       against a quarter, ``daywur:spec:dac_settle``; ``signoff sim`` on commit 5012407,
+       extracted core).
    * - D5
      - At ss with fast passives and 1.08 V the bias took 60 us to settle, while the search
        starts after a fixed 24 clocks.

@@ -31,19 +31,19 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
 | idle_power | at most 500 nW | 262.75 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
 | noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
-| threshold | 5 to 27 mV | 12.21 (tt, final code 15), 13.95 (ss_cold, 14), 10.65 (ff_hot, 19), from hand runs of the replaying bench with the CI run's corner headers; 12.24, 13.97 and 10.69 in the CI run of 64cf6d8 | every corner, extracted core | met |
+| threshold | 5 to 27 mV | 12.21 (tt, final code 15), 13.95 (ss_cold, 14), 10.65 (ff_hot, 19), from hand runs of benches/threshold.py of commit 5012407 with a 200 us operating point, on the extracted core of the same commit and the corner headers of the CI run of 64cf6d8; 12.24, 13.97 and 10.69 in that CI run | every corner, extracted core | met |
 | threshold_mismatch | 5 to 27 mV | 10.07 to 18.67 mV over 20 samples | tt, 20 samples, extracted core | met |
 | dac_step_min | at least 2 mV | 2.80 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
 | dac_step_max | at most 4.8 mV | 3.17 (tt), 3.06 (ss_cold), 2.85 (ff_hot) | every corner, extracted core | met |
 | dac_settle (the project's own) | at most 0.25 of a step | 2.11 at ff_hot (16 to 24), 2.48 at tt and 2.92 at ss_cold where the SAR samples det, 3.5 us into a trial (`signoff sim` on commit 5012407) | every corner, extracted core | missed, pending |
 | delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | core_delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
-| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold), 55.32 (ff_hot), the same at reltol 1e-4 (`signoff sim` on commit 21acd6d) | every corner, extracted core | met |
+| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold), 55.32 (ff_hot), the same at reltol 1e-4 (`signoff sim` of the bench as committed in 21acd6d, extracted core) | every corner, extracted core | met |
 | calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner, extracted core | met |
 | bias_startup | at most 20 us | 17.4 (tt), 19.3 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The search's final code agrees across the benches at each corner: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench (hand runs named above), in the calibration bench (`signoff sim` on commit 21acd6d, which now prints it) and in every packet bench of the CI run of 64cf6d8. With the SAR's sample moved to 3.5 us, `signoff sim` of wake_0110 and wake_1110 at ss_cold and wake_1110 at tt on commit 316539b read code 14, 14 and 15, 8 edges and the register right, and met their rows. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample.
+The search's final code agrees across the benches at each corner: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench (hand runs named above), in the calibration bench (`signoff sim` of the bench as committed in 21acd6d, extracted core, which now prints it) and in every packet bench of the CI run of 64cf6d8. With the SAR's sample moved to 3.5 us, `signoff sim` of wake_0110 and wake_1110 at ss_cold and wake_1110 at tt on commit 56c8b61 (extracted core; later commits change only docs and the pending list) read code 14, 14 and 15, 8 edges and the register right, and met their rows. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample.
 
 The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures. The final code of the search is the same in the threshold bench and in every packet bench: 15 at tt, 14 at ss_cold and 19 at ff_hot. D ranged over 2.23 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.17 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.13 to 0.20 us before the next burst at tt, 0.27 to 0.28 us at ff_hot and 0.47 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.48 (ss_cold), 0.71 to 0.74 (tt) and 0.65 to 0.66 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (-0.02 to -0.07 mV on the threshold bench).
 
@@ -104,7 +104,7 @@ On the extracted core the benches that start at full supply (noise, dac, thresho
 
 The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. The host clock stops 1 us before the packet. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
 
-The last green CI run, of commit 64cf6d8, took 3,130 s on the 8-core machine and 297.6 CPU-minutes in benches. The CI run of commit 06e4b21, which held this tree's benches together with the cascoded DAC and the bias's ready, failed (design failure notes) after about 52 minutes, by its log's times, as .ci/run printed no wall time once make failed; its wall-time report gave these CPU times, with four ss_cold runs stopped early:
+The last green CI run, of commit 64cf6d8, took 3,130 s on the 8-core machine and 297.6 CPU-minutes in benches. The CI run of commit 06e4b21, which held this tree's benches together with the cascoded DAC and the bias's ready, failed (design failure notes) after about 52 minutes, by its log's times, as .ci/run printed no wall time once make failed; its wall-time report gave these CPU times, on the extracted core, with four ss_cold runs stopped early:
 
 | Bench | Runs | CPU-seconds, 06e4b21 | CPU-seconds, 64cf6d8 |
 |---|---|---|---|
