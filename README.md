@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 64cf6d8 on a clean clone, unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), as the pending list says, and they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 64cf6d8 on a clean clone, unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
