@@ -11,7 +11,7 @@ bthermal thermal 0 v={8.617333e-5*(temper+273.15)}
 * The bias alone, because its device currents are read by their schematic names, which the drawn
 * and extracted core does not keep. The core's gates on pb are not here, so pb_other_pct counts
 * only the bias's own devices and the one unit below.
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb ready bias
 
 * one unit mirrored out of pb into a load like the dac's
 vsense vdd unit_source 0

@@ -1,7 +1,7 @@
 clamp leakage at rest and det_p at 1 V induced
 
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb ready bias
 
 * leakage at rest
 vrest rest 0 60m

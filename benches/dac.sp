@@ -1,7 +1,7 @@
 threshold dac, det_n at every code with the detector attached, and its settling in the search
 vdd vdd 0 {vdd}
 * the core with det_p at ground; det_n is the core's node between the dac and the detector
-xcore 0 code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
+xcore 0 code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
 
 * code from the control script, each bit through the source resistance of a cell output
 vcode code 0 dc 0

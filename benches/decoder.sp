@@ -2,7 +2,7 @@ decoder behind the delay line: packet 10010100 with ID pins 0100, clear,
 * then 10010010 and 10010001 7 us apart, whose joined bits would match
 
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb ready bias
 
 * det from a cell inverter, bursts of 1 us for 0 and 4 us for 1 with 1 us gaps
 vsource source 0 pwl(0 {vdd} 2.000u {vdd} 2.005u 0 6.000u 0 6.005u {vdd} 7.000u {vdd} 7.005u 0

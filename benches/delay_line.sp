@@ -18,7 +18,7 @@ rc0 code0 0 1k
 
 * the core on its own supply, schematic or extracted
 vcore vdd core_vdd 0
-xcore det_p code4 code3 code2 code1 code0 det dly gap pb core_vdd 0 core
+xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready core_vdd 0 core
 xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
 
 .control

@@ -11,7 +11,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vsense vdd part_vdd 0
 
 .if (gates_alone == 1)
-xleak 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail leak_boost part_vdd 0 sar_gates
+xleak 0 0 0 0 leak4 leak3 leak2 leak1 leak0 leak_rst leak_done leak_fail leak_boost part_vdd 0 sar_gates
 
 .else
 vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})

@@ -3,7 +3,7 @@ rectifier from a supply ramp, pattern 4 1 4 1 4 us at 20 mV induced
 .param settle_end={(ceil(reset_us - 0.5) + 23.5)*1u}
 
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb ready bias
 
 * boost as the sar drives it, falling on the clock edge of the first search trial
 vsettle settle 0 dc 0 pwl(0 0 10u {vdd} {settle_end} {vdd} {settle_end+2n} 0)

@@ -19,7 +19,7 @@ vdet det_source 0 pulse(0 {vdd} 28.5u 20n 20n 4u 8u)
 rdet det_source det 10k
 
 .include build/sar/sar.sp
-xsar clk rst_n det code4 code3 code2 code1 code0 dec_rst_n cal_done cal_fail boost vdd 0 sar
+xsar clk rst_n det vdd code4 code3 code2 code1 code0 dec_rst_n cal_done cal_fail boost vdd 0 sar
 
 * next stages
 xl4 load4 code4 vdd 0 sg13g2_inv_1

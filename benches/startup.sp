@@ -14,7 +14,7 @@ rc3 code3 vdd 1k
 rc2 code2 vdd 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
-xcore 0 code4 code3 code2 code1 code0 det dly gap pb vdd 0 core
+xcore 0 code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
 xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder
 
 * one unit mirrored out of pb into a load like the dac's
@@ -26,7 +26,7 @@ rload unit 0 20k
 * where det first rises at 0.95 V on that ramp. The 1 ms ramp is held to 200 ns, because at 1 us
 * it stopped the same way near 0.5 V.
 .tran 10n {stop} 0 {min(200n, ramp_us*2n)}
-.save v(vdd) v(stop) v(thermal) i(vsense) v(xcore.nb)
+.save v(vdd) v(stop) v(thermal) i(vsense) v(xcore.nb) v(ready)
 .control
 run
 let end = v(stop)[0]
@@ -67,6 +67,25 @@ let diode_mv = diode*1e3
 let diode_vt = diode/thermal_v
 echo "diode_mv = $&diode_mv"
 echo "diode_vt = $&diode_vt"
+
+* ready's rise after the supply crossing, and after pb settled; the run fails if it never rises
+let ready_rise = -1
+let half = v(vdd)[length(v(vdd))-1]/2
+meas tran ready_rise when v(ready)=$&half rise=1
+if ready_rise lt 0
+  echo "ready never rose"
+  quit 1
+end
+let ready_us = (ready_rise - cross)*1e6
+let ready_after_settle_us = ready_us - settle_us
+meas tran ready_final find v(ready) at=$&before
+let ready_low = ready_final lt half
+if ready_low
+  echo "ready fell again before the end"
+  quit 1
+end
+echo "ready_us = $&ready_us"
+echo "ready_after_settle_us = $&ready_after_settle_us"
 
 * The leaks and the branch balance come from the bias_leaks bench, on the schematic bias, because
 * the extracted core keeps no device names.

@@ -2,7 +2,7 @@ strong field at 200 mV and 1 V induced
 
 .param induced_peak=0.2
 vdd vdd 0 {vdd}
-xbias vdd 0 pb nb bias
+xbias vdd 0 pb nb ready bias
 
 * coil and induced carrier
 * 4 us burst, 1 us gap, 1 us burst, with 50 ns envelope edges

@@ -72,7 +72,7 @@ def deck(vdd):
         f"rprobe probe det_p {PROBE_OHM:g}",
         "",
         "* the core, with the delay line on det as in the receiver",
-        "xcore det_p code4 code3 code2 code1 code0 det dly gap pb vdd 0 core",
+        "xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core",
         "",
         f".tran 20n {stop:g}u 0 100n",
         ".save v(det) v(xcore.det_n) v(det_p) v(code)",

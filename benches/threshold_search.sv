@@ -20,6 +20,7 @@ module threshold_search;
         .clk(clk),
         .rst_n(rst_n),
         .det(det),
+        .ready(1'b1),
         .code(code),
         .dec_rst_n(dec_rst_n),
         .cal_done(cal_done),

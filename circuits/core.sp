@@ -1,6 +1,6 @@
 * bias, detector, threshold dac and delay line, drawn together as one core
-.subckt core det_p code4 code3 code2 code1 code0 det dly gap pb vdd vss
-xbias vdd vss pb nb bias
+.subckt core det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd vss
+xbias vdd vss pb nb ready bias
 xdet det_p det_n pb det vdd vss detector
 xdac code4 code3 code2 code1 code0 pb det_n vdd vss dac
 xdly det pb dly gap vdd vss delay_line

@@ -870,3 +870,30 @@ also saved ``v(code)``, so ``$&code`` expanded to the whole saved vector. The sa
 line starting "rest" from ngspice's operating-point listing (the node ``rest``), which the bench
 read as its own rest level. Fix: the variable is ``setting`` and the bench prints ``rest_level``;
 the dac bench saves only det_n. The runs after the fix are those named in the README.
+
+Bias start-up slowed by the ready buffer
+----------------------------------------
+
+The start-up comparator's node (renamed started) now drives a two-stage buffer that brings ready
+out of the core. In the first drawing the buffer sat at the end of the bias rows, and started ran
+to the gate of its first nmos through the channel under the bias nmos row, beside nb's tracks.
+started then carried 19.1 fF of wiring (13.4 fF before), 4.3 fF of it to nb, and pb settled in
+26.3 us at ss_cold against the 20 us row (``signoff sim signoff/daywur.toml startup --corner
+ss_cold``, extracted core, commit df5b0a8 and the layouts before it; 24.0 us once ready_n was kept
+away from started, 22.9 us with the smallest first stage). Hand runs of that deck showed the
+coupling to nb as the main cause: with it cut back to 1.78 fF pb settled in 20.0 us, while
+removing the first stage's gates from started gave 22.6 us, and 5.7 fF more to vss on the
+earlier core gave 20.5 us against 19.3 us. Fix: the buffer's first nmos is turned over, so that
+started meets its gate above the nmos row. started now carries 14.9 fF, 1.79 fF of it to nb, and
+pb settles in 19.8 us at ss_cold (same bench, commit 0268e66).
+
+ready marks the loop's start, not a settled bias
+------------------------------------------------
+
+The comparator trips once the pb diode carries half of what the loop pulls from it, which happens
+soon after the loop starts. On the 10 us ramp ready rose 0.3 us after the supply crossed 1.08 V at
+tt, while pb took another 18.4 us to settle within 2 percent (startup bench, extracted core, first
+drawing of the buffer), and at ss_cold it rose at 3.3 us with pb settled at 19.8 us (the same
+bench on commit 0268e66). A search that started a few clocks after
+ready would still trim against a moving unit current. The SAR therefore counts 20 synchronised
+clocks of ready before the search, on top of the 24 settling clocks that boost needs.

@@ -19,7 +19,7 @@ LAYER = {
     "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
     "m4_pin": (50, 2), "m4_text": (50, 25),
 }
-PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "det", "dly", "gap", "pb", "vdd", "vss"]
+PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
 
 GRID = 0.005
 PAD = 0.31
@@ -30,6 +30,7 @@ TAP_EVERY = 18.0
 RESISTOR_HEIGHT = 70.0
 DAC_X = 60.0
 READY_X = 150.0
+BUFFER_X = 200.0
 GAP_END = 94.0
 OUTPUT_X = 31.9
 
@@ -58,8 +59,10 @@ DELAY_NMOS = ["xdly.xni", "xdly.xnl", "xdly.xnr1", "xdly.xnr2", "xdly.xngk1", "x
 # capacitors in the order of the devices above them
 CAPS = ["xdly.xcg", "xdly.xc", "xdly.xcl"]
 
-# turned over, gate side up, so that out meets in one channel between the two detector rows
-MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p"]
+# turned over, gate side up, so that out meets in one channel between the two detector rows,
+# and the ready buffer's first nmos so that started meets its gate above the bias nmos row and
+# stays out of the channel below, where nb's tracks run
+MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p", "xbias.xweak_n"]
 
 # The output stage of the delay line faces the other way, so that trip meets its gates in the
 # channel of the comparator and dly stays out of it. The gap output's first pair does the same for gap_trip.
@@ -72,7 +75,7 @@ RAMP_GATES = ["xdly.xca"]
 QUIET = {"xdly.bias_local", "xdly.ramp", "xdly.vref", "xdly.gap_ramp", "xdly.trip", "xdly.compare_a",
          "xdly.compare_b", "xdly.compare_tail", "xdly.ramp_tail", "xdly.gap_trip", "xdly.gap_compare_a",
          "xdly.gap_compare_b", "xdly.gap_compare_tail", "xdet.a", "xdet.b", "xdet.c", "xdet.out", "xdet.tail",
-         "det_p", "det_n", "xbias.ready", "xbias.nb", "xbias.rs"}
+         "det_p", "det_n", "xbias.started", "xbias.ready_n", "xbias.nb", "xbias.rs"}
 
 # first served with a single track where a net meets a channel from both sides
 SHARED = ["xdet.out", "xdet.a", "xdet.b", "xdet.tail", "xdet.c", "xdly.trip", "xdly.compare_b", "xdly.compare_a",
@@ -416,14 +419,17 @@ def floorplan(devices):
     by_name = {d["name"]: dict(d, mirror=(d["name"] in MIRRORED) != (d["name"] in turned)) for d in devices}
     dac = dac_array(by_name)
     quad = input_quad(by_name)
-    # the start-up comparator beside its nmos, so that ready stays short
+    # the start-up comparator beside its nmos, so that started stays short
     units = [by_name.pop(n) for n in
              ["xbias.xsense", "xbias.xinj", "xbias.xpn"] + [f"xbias.xpd{i}" for i in range(1, 7)]
              + [f"xdet.xt{i}" for i in range(1, 10)]]
+    # The ready buffer's pmos sit over its nmos at the end of the bias nmos row, so that ready_n,
+    # which follows the supply ramp, stays clear of started.
+    buffer = [{"kind": "space", "x": BUFFER_X}, by_name.pop("xbias.xweak_p"), by_name.pop("xbias.xbuffer.p")]
     bias_nmos = [by_name.pop(f"xbias.{n}") for n in
                  [f"xnd_{i}" for i in range(8)] + [f"xnk_{i}" for i in range(8)]
-                 + [f"xnc_{i}" for i in range(8)] + ["xrest"]]
-    # the bias resistor and ready's capacitor are turned over under the bias nmos row
+                 + [f"xnc_{i}" for i in range(8)] + ["xrest", "xweak_n", "xbuffer.n"]]
+    # the bias resistor and started's capacitor are turned over under the bias nmos row
     bias_bottom = [dict(by_name.pop("xbias.xr"), flip=True), {"kind": "space", "x": READY_X},
                    dict(by_name.pop("xbias.xcr"), flip=True)]
     rest = list(by_name.values())
@@ -445,7 +451,7 @@ def floorplan(devices):
     tails, bias_units = units[9:], units[:9]
     pair_rows = [[dict(d, mirror=r != 1) for d in quad[r] + tails[3 * r:3 * r + 3]] for r in range(3)]
     left = [pair_rows[0] + detector_pmos, pair_rows[1], pair_rows[2], []]
-    right = [bias_units[:3]] + [bias_units[3 + 2 * r:5 + 2 * r] for r in range(3)]
+    right = [bias_units[:3] + buffer] + [bias_units[3 + 2 * r:5 + 2 * r] for r in range(3)]
     pmos_rows = [left[r] + [{"kind": "space", "x": DAC_X}] + dac[r] + right[r] for r in range(4)]
     return [
         bias_bottom,

@@ -4,6 +4,7 @@ module sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       det,
+    input  logic       ready,
     output logic [4:0] code,
     output logic       dec_rst_n,
     output logic       cal_done,
@@ -20,17 +21,28 @@ module sar (
     localparam logic [2:0] DONE = 3'd6;
 
     // The reset synchroniser takes two of the 24 settling clocks, so the
-    // first search trial starts on the 24th clock edge after rst_n rises.
-    localparam logic [4:0] SETTLE_LAST = 5'd21;
-    localparam logic [4:0] TRIAL_LAST = 5'd3;
+    // first search trial starts on the 24th clock edge after rst_n rises at the
+    // earliest. boost charges the rectifier's compensation over those clocks.
+    // The search also waits until the bias's ready has been seen high on
+    // READY_HELD samples in a row. ready rises when the bias loop starts, up to
+    // 19 us before pb settles, so the count covers the settling. The wait ends
+    // with cal_fail on the 36th edge, so that a repeated search that starts
+    // there still ends 94.5 us after rst_n.
+    localparam logic [5:0] SETTLE_LAST = 6'd21;
+    localparam logic [5:0] WAIT_LAST = 6'd33;
+    localparam logic [4:0] READY_HELD = 5'd20;
+    localparam logic [5:0] TRIAL_LAST = 6'd3;
 
     logic [1:0] reset_sync;
     logic       run_n;
     logic       det_sample;
     logic       det_seen;
+    logic [1:0] ready_sync;
+    logic [4:0] ready_count;
+    logic       bias_ready;
 
     logic [2:0] state;
-    logic [4:0] timer;
+    logic [5:0] timer;
     logic [2:0] trial;
     logic [4:0] result;
     logic       low_ok;
@@ -60,6 +72,18 @@ module sar (
 
     assign det_seen = det_sample;
 
+    // ready synchronised, then counted while it stays high
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) ready_sync <= 2'b00;
+        else        ready_sync <= {ready_sync[0], ready};
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                         ready_count <= 5'd0;
+        else if (!ready_sync[1])            ready_count <= 5'd0;
+        else if (ready_count != READY_HELD) ready_count <= ready_count + 5'd1;
+
+    assign bias_ready = ready_count == READY_HELD;
+
     // trial arithmetic
     assign kept = det_seen ? code : result;
     assign next_bit = 5'b01000 >> trial;
@@ -69,7 +93,7 @@ module sar (
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             state <= SETTLE;
-            timer <= 5'd0;
+            timer <= 6'd0;
             trial <= 3'd0;
             result <= 5'd0;
             low_ok <= 1'b0;
@@ -83,20 +107,24 @@ module sar (
         end else begin
             case (state)
                 SETTLE:
-                    if (timer != SETTLE_LAST) timer <= timer + 5'd1;
-                    else begin
+                    if (timer >= SETTLE_LAST && bias_ready) begin
                         state <= SEARCH;
-                        timer <= 5'd0;
+                        timer <= 6'd0;
                         trial <= 3'd0;
                         result <= 5'd0;
                         code <= 5'b10000;
                         boost <= 1'b0;
-                    end
+                    end else if (timer == WAIT_LAST) begin
+                        // no ready: trim from result 0, which sets cal_fail
+                        state <= TRIM;
+                        timer <= 6'd0;
+                        boost <= 1'b0;
+                    end else timer <= timer + 6'd1;
 
                 SEARCH:
-                    if (timer != TRIAL_LAST) timer <= timer + 5'd1;
+                    if (timer != TRIAL_LAST) timer <= timer + 6'd1;
                     else begin
-                        timer <= 5'd0;
+                        timer <= 6'd0;
                         result <= kept;
                         if (trial == 3'd4) begin
                             state <= CHECK_LOW;
@@ -109,19 +137,19 @@ module sar (
 
                 // det must read high one code below the result
                 CHECK_LOW:
-                    if (timer != TRIAL_LAST) timer <= timer + 5'd1;
+                    if (timer != TRIAL_LAST) timer <= timer + 6'd1;
                     else begin
                         state <= CHECK_HIGH;
-                        timer <= 5'd0;
+                        timer <= 6'd0;
                         low_ok <= det_seen;
                         code <= above;
                     end
 
                 // det must read low two codes above, clear of the hysteresis band
                 CHECK_HIGH:
-                    if (timer != TRIAL_LAST) timer <= timer + 5'd1;
+                    if (timer != TRIAL_LAST) timer <= timer + 6'd1;
                     else begin
-                        timer <= 5'd0;
+                        timer <= 6'd0;
                         if ((low_ok && !det_seen) || retried) begin
                             state <= TRIM;
                             retest_failed <= !(low_ok && !det_seen);

@@ -9,6 +9,7 @@ module sar_tb;
     logic clk_run = 1'b1;
     logic rst_n;
     logic det;
+    logic ready = 1'b0;
     logic [4:0] code;
     logic dec_rst_n;
     logic cal_done;
@@ -19,6 +20,7 @@ module sar_tb;
         .clk(clk),
         .rst_n(rst_n),
         .det(det),
+        .ready(ready),
         .code(code),
         .dec_rst_n(dec_rst_n),
         .cal_done(cal_done),
@@ -92,10 +94,31 @@ module sar_tb;
     int burst_second = NONE;
     realtime rise_time;
 
+    // The bias's ready rises ready_at ns after rst_n, or is high from power-up (0) or
+    // never rises (NONE). Unless ready_blip is NONE, a 2 us pulse too short to count
+    // starts ready_blip ns after rst_n.
+    // The search starts on clock edge search_edge after rst_n, edge 1 half a period after it.
+    int ready_at = 0;
+    int ready_blip = NONE;
+    int search_edge = 24;
+
+    task automatic drive_ready();
+        if (ready_at == NONE) return;
+        if (ready_blip != NONE) begin
+            #(ready_blip);
+            ready = 1'b1;
+            #(2 * PERIOD);
+            ready = 1'b0;
+            #(ready_at - ready_blip - 2 * PERIOD);
+        end else
+            #(ready_at);
+        ready = 1'b1;
+    endtask
+
     task automatic burst_in_trial(input int trial);
         realtime start;
         if (trial == NONE) return;
-        start = rise_time + (24 + 4 * trial) * PERIOD - PERIOD / 2 + 100;
+        start = rise_time + (search_edge + 4 * trial) * PERIOD - PERIOD / 2 + 100;
         #(start - $realtime);
         burst = 1'b1;
         #(4 * PERIOD);
@@ -117,6 +140,7 @@ module sar_tb;
         rst_n = 1'b0;
         watching = 1'b1;
         burst = 1'b0;
+        ready = ready_at == 0;
         start = $realtime;
         #(PERIOD);
         code_changes_after_release = 0;
@@ -128,6 +152,7 @@ module sar_tb;
         fork
             burst_in_trial(burst_first);
             burst_in_trial(burst_second);
+            drive_ready();
         join_none
 
         fork : wait_done
@@ -171,8 +196,8 @@ module sar_tb;
         burst_second = second;
         cases++;
         calibrate(done_us);
-        // 55 or 83 clocks from rst_n, whose first edge comes half a period after it
-        want_us = repeated ? 83.5 : 55.5;
+        // 31 or 59 clocks from the search start, with rst_n 1 us after the start of the case
+        want_us = search_edge + (repeated ? 59.5 : 31.5);
         if (done_us < 0) begin
             fail("no cal_done within 120 us");
             return;
@@ -186,8 +211,39 @@ module sar_tb;
         // the rectifier's fast charge ends with the settling clocks
         if (boost !== 1'b0)
             fail("boost still high at cal_done");
-        else if (boost_released - rise_time < 23.25 * PERIOD || boost_released - rise_time > 23.75 * PERIOD)
-            fail($sformatf("boost released %0.2f us after rst_n, expected 23.5 us",
+        else if (boost_released - rise_time < (search_edge - 0.75) * PERIOD
+                 || boost_released - rise_time > (search_edge - 0.25) * PERIOD)
+            fail($sformatf("boost released %0.2f us after rst_n, expected %0.1f us",
+                           (boost_released - rise_time) / 1000.0, search_edge - 0.5));
+        check_arming();
+        check_hold();
+    endtask
+
+    // ready too late or never: the trim from result 0 fails, boost falls on edge 36 and
+    // cal_done rises on edge 39
+    task automatic run_without_ready(input int at);
+        realtime done_us;
+        trip = 12;
+        hysteresis = 1'b0;
+        burst_first = NONE;
+        burst_second = NONE;
+        ready_at = at;
+        cases++;
+        calibrate(done_us);
+        if (done_us < 0) begin
+            fail("no cal_done within 120 us without ready");
+            return;
+        end
+        if (done_us < 39.25 || done_us > 39.75)
+            fail($sformatf("cal_done at %0.2f us without ready, expected at 39.5 us", done_us));
+        if (code !== 5'd5)
+            fail($sformatf("code %0d without ready, expected 5", code));
+        if (cal_fail !== 1'b1)
+            fail("cal_fail low without ready");
+        if (boost !== 1'b0)
+            fail("boost still high at cal_done without ready");
+        else if (boost_released - rise_time < 35.25 * PERIOD || boost_released - rise_time > 35.75 * PERIOD)
+            fail($sformatf("boost released %0.2f us after rst_n without ready, expected 35.5 us",
                            (boost_released - rise_time) / 1000.0));
         check_arming();
         check_hold();
@@ -235,6 +291,27 @@ module sar_tb;
         for (int t = 1; t <= 26; t += 5)
             run_case(t, 1'b0, NONE, NONE, trimmed(t), trimmed(t), 1'b0, 1'b0);
         slow_detector = 1'b0;
+
+        // a late ready, held for 20 synchronised samples before the search, also after a
+        // short pulse
+        ready_at = 5200;
+        search_edge = 28;
+        run_case(12, 1'b0, NONE, NONE, 17, 17, 1'b0, 1'b0);
+        ready_blip = 1200;
+        run_case(12, 1'b0, NONE, NONE, 17, 17, 1'b0, 1'b0);
+        ready_blip = NONE;
+
+        // the latest ready that starts a search, alone and with a repeated search
+        ready_at = 13300;
+        search_edge = 36;
+        run_case(12, 1'b0, NONE, NONE, 17, 17, 1'b0, 1'b0);
+        run_case(10, 1'b0, 0, NONE, 15, 15, 1'b0, 1'b1);
+
+        // ready one clock too late, and never
+        run_without_ready(13700);
+        run_without_ready(NONE);
+        ready_at = 0;
+        search_edge = 24;
 
         // reset in mid-search, then a clean calibration
         cases++;
