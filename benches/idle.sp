@@ -18,7 +18,7 @@ vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
 xpin_reset rst_n 0 cparasitic c=10f
 
-* host clock, stopped by the host once cal_done is high
+* host clock, gated by cal_done and stopped by the control script once cal_done is high
 vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 xhost clk clock_b cal_done host_vdd 0 sg13g2_nor2_1
 vhost host_vdd 0 {vdd}
@@ -58,7 +58,19 @@ set gates_current = "$&gates_current"
 alterparam gates_alone=0
 reset
 save v(vdd) v(cal_done) i(vsense)
-tran 5n 120u 0 50n
+* The host stops its clock once cal_done is high, as the ports allow: the source is held high from
+* there on, and its edges no longer cost steps through the idle window.
+stop when v(cal_done) > 0.9
+* A time step of 1 ns: at 5 ns the run stopped with timestep too small at tt as det fell at
+* 41.8 us, while 1 ns, a 20 ns step limit, reltol 1e-5 and chgtol 1 fC each gave 270.70 nW
+tran 1n 120u 0 50n
+let early = time[length(time)-1] lt 119.9e-6
+if early
+  delete all
+  let vdd_now = v(vdd)[length(v(vdd))-1]
+  alter @vclock[pulse] = [ $&vdd_now 0 0.5u 2n 2n 498n 1 ]
+  resume
+end
 let ended = time[length(time)-1] gt 119.9e-6
 if ended eq 0
   echo "the receiver's run stopped early"

@@ -8,7 +8,8 @@ vreset reset 0 pwl(0 0 {10u*1.08/vdd+1u} 0 {10u*1.08/vdd+1.002u} {vdd})
 rreset reset rst_n 1k
 xpin_reset rst_n 0 cparasitic c=10f
 
-* host clock, gated by cal_done and stopped 1 us before the packet
+* host clock, gated by cal_done, stopped by the control script once cal_done is high, as the host
+* may, and at the latest 1 us before the packet
 vclock clock_b 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u {floor(s7*1e6+0.5)-1})
 xhost clk clock_b cal_done vdd 0 sg13g2_nor2_1
 
@@ -24,10 +25,12 @@ xpin_id0 id0 0 cparasitic c=10f
 rclear clear 0 1k
 xpin_clear clear 0 cparasitic c=10f
 
-* bursts of 4 us for a one and 1 us for a zero, 1 us apart, from 67 us
+* bursts of 4 us for a one and 1 us for a zero, 1 us apart, from 112 us: the specification allows
+* calibration to end 100 us after the supply crosses 1.08 V, 110 us at the lowest supply, which a
+* repeated search can reach
 .param l7={1u+3u*b7} l6={1u+3u*b6} l5={1u+3u*b5} l4={1u+3u*b4}
 .param l3={1u+3u*b3} l2={1u+3u*b2} l1={1u+3u*b1} l0={1u+3u*b0}
-.param s7=67u s6={s7+l7+1u} s5={s6+l6+1u} s4={s5+l5+1u}
+.param s7=112u s6={s7+l7+1u} s5={s6+l6+1u} s4={s5+l5+1u}
 .param s3={s4+l4+1u} s2={s3+l3+1u} s1={s2+l2+1u} s0={s1+l1+1u}
 .param stop={s0+l0+2u} edge=25n
 .csparam b7={b7} b6={b6} b5={b5} b4={b4} b3={b3} b2={b2} b1={b1} b0={b0}
@@ -70,6 +73,14 @@ option chgtol=1e-14
 stop when time = 61u
 run
 option reltol=1e-4 chgtol=1e-16
+
+* The host stops its clock once cal_done is high: the source is held high from there on. Left
+* running to the packet, its edges took about 110 steps a microsecond from cal_done to the packet.
+stop when v(cal_done) > 0.9
+resume
+delete all
+let vdd_now = v(vdd)[length(v(vdd))-1]
+alter @vclock[pulse] = [ $&vdd_now 0 0.5u 2n 2n 498n 1 ]
 resume
 let half = v(vdd)[length(v(vdd))-1]/2
 let packet = s7 - 1u

@@ -897,3 +897,60 @@ drawing of the buffer), and at ss_cold it rose at 3.3 us with pb settled at 19.8
 bench on commit 0268e66). A search that started a few clocks after
 ready would still trim against a moving unit current. The SAR therefore counts 20 synchronised
 clocks of ready before the search, on top of the 24 settling clocks that boost needs.
+
+Threshold runs stopped at the coil's node
+-----------------------------------------
+
+The CI run of commit 4f2dfb6 failed on threshold_mismatch alone: tt mismatch sample 19 stopped with
+"timestep too small" at 129.4 us, trouble with node coil, while det released on the sweep's
+falling ramp; a clean-clone run of the same commit stopped in the same place, and so did a hand run
+of benches/threshold.py with that sample's header. The coil and tank ring at 13.56 MHz after every
+code change and det edge, and at det's release gear could not find a step. On that sample (hand
+runs of the bench's deck, extracted core of 4f2dfb6) each of these got through: 1000 Newton
+iterations a step instead of 100, a 20 ns step limit, 1 pF across the coil, the coil replaced by its
+17 ohm, and the rectifier's input tied to vss without tank or coil. Over all 23 runs on the core
+with the bias's ready buffer (``signoff sim signoff/daywur.toml threshold`` in a worktree of
+this tree), 1000 iterations still stopped samples 7 and 17 the same way, and the coil as its
+resistance stopped sample 12 at node rf; the calibration bench at ss_cold, tried once with the coil
+as its resistance, stopped at 53 us. Tying the rectifier's input to vss got samples 7, 12, 17
+and 19 through but moved their final codes by one to four (7: 14 to 10, 17: 17 to 15, 19: 17 to
+18), because the search decides on a DAC that has not settled (D4 and its note above), so small
+changes to what loads det_p move the sampled det_n by a step or more. On samples 7 and 17 the
+20 ns step limit and 1 pF across the coil gave the same codes (14 and 17) and trips within 0.5 uV,
+with 1 pF at 0.64 to 0.85 of the CPU time. Fix: the threshold bench's coil carries 1 pF of winding
+capacitance across it, at the default of 100 iterations; all 23 runs then finished, with 12.214 mV
+at tt (code 15), 13.953 mV at ss_cold (14), 10.652 mV at ff_hot (19) and 10.38 to 18.50 mV over
+the 20 samples (the same ``signoff sim``, extracted core).
+
+Packet decks' clock stopped before the calibration ended
+--------------------------------------------------------
+
+With the bias's ready in the tree again, wake_0110 at ss_cold printed "cal_done never rose"
+(``signoff sim``, extracted core). The SAR now waits for ready to be counted, and at ss_cold it
+ended the search one clock later, at 66.50 us, while the packet decks' host clock made its last
+cycle at 66.5 us, 1 us before the packet at 67 us. Fix: the packet starts at 112 us, after the
+latest calibration that the specification allows (100 us after the supply crosses 1.08 V, at 10 us
+on the slowest supply), which also leaves room for a repeated search. The same deck then woke at
+ss_cold with code 14, 8 det edges, the register right and a decode margin of 1.14 us.
+
+Host clock's edges after calibration
+------------------------------------
+
+With the packet at 112 us, the first run of wake_0110 at ss_cold took 62,118 timepoints after
+61 us (hand run of the deck with ``rusage``): about 455 every 4 us from cal_done to the packet,
+with the carrier off and the search ended, against 5,300 to 7,200 every 4 us in the packet. The
+one source still moving there was the host clock, gated by cal_done in the NOR but toggling on
+until 1 us before the packet. Fix: the packet and idle benches' control scripts stop at cal_done and hold the clock's source
+high, as a host may once cal_done is high. A check deck showed that ``alter`` of the pulse's
+parameters removes its later edges, and that the stop must be deleted before resuming.
+
+Idle bench stopped during the search
+------------------------------------
+
+With the bias's ready in the tree again, the idle bench at tt stopped with "timestep too small"
+(cause unrecorded) at 41.8 us, in the search, as det fell after a code change (``signoff sim`` of
+the bench, extracted core). Hand runs of its deck with signoff's start-up file stopped at the same
+time with and without the new stop of the host clock, so the clock's stop did not cause it. With a
+time step argument of 1 ns instead of 5 ns, a 20 ns step limit, reltol 1e-5 or chgtol 1 fC the run
+finished, and all four gave 270.70 nW at 346, 389, 533 and 441 CPU-s. Fix: the receiver's run of
+the idle bench takes 1 ns.
