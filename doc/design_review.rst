@@ -298,7 +298,8 @@ nominal point and the trust that can be put in the packet benches.
        rtl/sar.sv samples det on the falling clock edge 3.5 us into each trial. The DAC is
        unchanged: cascodes under its groups gave 0.56 to 0.80 of a step, but a CI run of
        them together with the bias's ready buffer stopped the calibration at ss_cold, and which
-       of the two caused it was not found (design failure notes).
+       of the two caused it was not found (design failure notes). The ready buffer is in the
+       tree; the cascodes stay on a branch of their own.
      - The SAR's Icarus bench with a detector that reads right only 3.2 us after each code
        change, and a slip test that moves the sample to the rising edge. The threshold bench
        replays the search at the SAR's timing on the extracted core, and the dac bench prints
@@ -310,8 +311,13 @@ nominal point and the trust that can be put in the packet benches.
        starts after a fixed 24 clocks.
      - serious
      - The search starts a few synchronised clocks after the bias's ready.
-     - Not built in this tree (``bias_ready``). A buffered ready and the SAR's wait were built
-       and passed their own benches, but failed CI together with the cascoded DAC.
+     - The bias brings out a buffered ready, and rtl/sar.sv settles for at least 24 clocks and
+       until ready has been high for 20 synchronised clocks, with cal_fail when ready is not
+       counted by the 36th clock. The SAR's Icarus bench covers a late, a short and a missing
+       ready; the startup bench prints ready's rise, and the calibration bench ends at 55.50
+       (tt), 56.50 (ss_cold) and 55.32 us (ff_hot) after the supply crossing (``signoff sim``,
+       extracted core). The four crossings of the specification's ranges were not run with it
+       (``crossings``).
    * - D6
      - The noise row is judged at code 12 with det_p at rest, not at the trip of the
        calibrated code, where the same method gave 903 uV at tt and 979 uV at ff_hot on the

@@ -98,11 +98,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The calibration bench runs at reltol 1e-4, as the packet benches' calibration does, which gave cal_done at the same clock edge at every corner. The threshold rows are one run a sample that replays the search and sweeps det_p, about 100 CPU-seconds on the extracted core, against about 240 for the earlier two runs of every code and a sweep.
+The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The calibration bench runs at reltol 1e-4, as the packet benches' calibration does, which gave cal_done at the same clock edge at every corner. The threshold rows are one run a sample that replays the search and sweeps det_p, about 100 CPU-seconds on the extracted core, against about 240 for the earlier two runs of every code and a sweep. Its coil carries 1 pF of winding capacitance, without which gear stopped at the coil's node during det's release in some mismatch samples. The idle bench takes a 1 ns time step in the receiver's run, without which it stopped during the search at tt; four step and tolerance settings gave the same 270.70 nW (design failure notes).
 
 On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; `signoff run` notes this for the noise and dac benches. The transient runs 200 us in the noise, dac and threshold benches (design failure notes give the comparison with 500 us).
 
-The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. The host clock stops 1 us before the packet. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
+The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. Once cal_done is high the control script holds the host clock's source high, as a host may, because its edges otherwise cost about 110 steps a microsecond up to the packet. The packet starts at 112 us, after the latest calibration that the specification allows (100 us after the supply crosses 1.08 V, at 10 us on the slowest supply), so a repeated search fits before it. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
 
 The last green CI run, of commit 64cf6d8, took 3,130 s on the 8-core machine and 297.6 CPU-minutes in benches. The CI run of commit 06e4b21, which held this tree's benches together with the cascoded DAC and the bias's ready, failed (design failure notes) after about 52 minutes, by its log's times, as .ci/run printed no wall time once make failed; its wall-time report gave these CPU times, on the extracted core, with four ss_cold runs stopped early:
 
