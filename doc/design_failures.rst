@@ -843,7 +843,9 @@ seventh shift). Neither change had been run with the other at ss_cold, and the c
 found in the time left. Both were taken out of the tree again (commits f430e4a and 7271c99), and
 remain on their own branches; the SAR's sample in the last microsecond, the threshold bench's replay and the cheaper
 benches stay. The run also showed the packet runs at tt and ff_hot at 862 to 936 CPU-s each,
-against 704 to 767 s in the CI run of 64cf6d8.
+against 704 to 767 s in the CI run of 64cf6d8. The ready buffer and the SAR's wait then came back
+alone (commit b751325), and the CI run of 46d2d3c, which holds them, passed at every corner; the
+cascodes stay on their branch, and have not been run again with the buffer.
 
 DAC not settled at the SAR's sample
 -----------------------------------

@@ -19,35 +19,35 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 64cf6d8 on a clean clone, unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 46d2d3c on a clean clone (.ci/run with HOME empty, exit 0, SIGNOFF PASS core and SIGNOFF OPEN daywur, whose open rows all stand in signoff/pending), unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.17 (ff_hot), 0.43 (tt), 1.18 us (ss_cold) | every corner, extracted core | met |
+| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.18 (ff_hot), 0.42 (tt), 1.14 us (ss_cold) | every corner, extracted core | met |
 | wake_0111 | wake at most 0 | 0 at every corner, register 10010111 | every corner, extracted core | met |
 | wake_1110 | wake at most 0 | 0 at every corner, register 10011110 | every corner, extracted core | met |
 | wake_0110_edges, _0111, _1110 and their _register rows (the project's own) | exactly 8 det falling edges, no register bit unlike the packet after any shift or at the end | 8 and 0 for the three packets at every corner | every corner, extracted core | met |
 | wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
-| idle_power | at most 500 nW | 262.75 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| idle_power | at most 500 nW | 270.70 nW with the bias's ready buffer, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
 | noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
-| threshold | 5 to 27 mV | 12.21 (tt, final code 15), 13.95 (ss_cold, 14), 10.65 (ff_hot, 19), from hand runs of benches/threshold.py of commit 5012407 with a 200 us operating point, on the extracted core of the same commit and the corner headers of the CI run of 64cf6d8; 12.24, 13.97 and 10.69 in that CI run | every corner, extracted core | met |
-| threshold_mismatch | 5 to 27 mV | 10.07 to 18.67 mV over 20 samples | tt, 20 samples, extracted core | met |
-| dac_step_min | at least 2 mV | 2.80 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
-| dac_step_max | at most 4.8 mV | 3.17 (tt), 3.06 (ss_cold), 2.85 (ff_hot) | every corner, extracted core | met |
-| dac_settle (the project's own) | at most 0.25 of a step | 2.11 at ff_hot (16 to 24), 2.48 at tt and 2.92 at ss_cold where the SAR samples det, 3.5 us into a trial (`signoff sim` on commit 5012407) | every corner, extracted core | missed, pending |
-| delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
-| core_delay | 1.6 to 3.0 us | 2.31 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
-| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold), 55.32 (ff_hot), the same at reltol 1e-4 (`signoff sim` of the bench as committed in 21acd6d, extracted core) | every corner, extracted core | met |
+| threshold | 5 to 27 mV | 12.21 (tt, final code 15), 13.95 (ss_cold, 14), 10.65 (ff_hot, 19) | every corner, extracted core | met |
+| threshold_mismatch | 5 to 27 mV | 10.38 to 18.50 mV over 20 samples | tt, 20 samples, extracted core | met |
+| dac_step_min | at least 2 mV | 2.74 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
+| dac_step_max | at most 4.8 mV | 3.22 (tt), 3.06 (ss_cold), 2.89 (ff_hot) | every corner, extracted core | met |
+| dac_settle (the project's own) | at most 0.25 of a step | 2.48 (tt), 2.92 (ss_cold), 2.11 (ff_hot) where the SAR samples det, 3.5 us into a trial | every corner, extracted core | missed, pending |
+| delay | 1.6 to 3.0 us | 2.30 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
+| core_delay | 1.6 to 3.0 us | 2.30 (tt), 2.73 (ss_cold), 1.90 (ff_hot) (`signoff run signoff/core.toml`, same CI run) | every corner, extracted core | met |
+| calibration_time | at most 100 us | 55.50 (tt), 56.50 (ss_cold), 55.32 (ff_hot), with the SAR waiting for the bias's ready | every corner, extracted core | met |
 | calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner, extracted core | met |
-| bias_startup | at most 20 us | 17.4 (tt), 19.3 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
+| bias_startup | at most 20 us | 17.5 (tt), 19.8 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The search's final code agrees across the benches at each corner: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench (hand runs named above), in the calibration bench (`signoff sim` of the bench as committed in 21acd6d, extracted core, which now prints it) and in every packet bench of the CI run of 64cf6d8. With the SAR's sample moved to 3.5 us, `signoff sim` of wake_0110 and wake_1110 at ss_cold and wake_1110 at tt on commit 56c8b61 (extracted core; later commits change only docs and the pending list) read code 14, 14 and 15, 8 edges and the register right, and met their rows. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample.
+The search's final code agrees across the benches at each corner in the CI run of 46d2d3c: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench, in the calibration bench and in every packet bench. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample. Because the DAC has not settled at the sample (dac_settle), a small change to what loads det_p can move a sample's final code by a step or more (design failure notes, threshold runs stopped at the coil's node).
 
-The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures. The final code of the search is the same in the threshold bench and in every packet bench: 15 at tt, 14 at ss_cold and 19 at ff_hot. D ranged over 2.23 to 2.29 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.91 us at ff_hot. The decode margin at ff_hot, 0.17 to 0.21 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.13 to 0.20 us before the next burst at tt, 0.27 to 0.28 us at ff_hot and 0.47 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.48 (ss_cold), 0.71 to 0.74 (tt) and 0.65 to 0.66 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (-0.02 to -0.07 mV on the threshold bench).
+The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures; in the CI run of 46d2d3c every packet counted 8 edges and held its bits after every shift. D ranged over 2.23 to 2.30 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.90 us at ff_hot. The decode margin at ff_hot, 0.17 to 0.20 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.14 to 0.20 us before the next burst at tt, 0.27 to 0.29 us at ff_hot and 0.42 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.49 to 0.50 (ss_cold), 0.73 to 0.75 (tt) and 0.66 to 0.67 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (-0.02 to -0.07 mV on the threshold bench).
 
-The drawn core is 263.3 um by 250.5 um with 2,063 fF of extracted wiring (core.wiring_fF in the same CI run). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
+The drawn core is 263.3 um by 250.5 um (core.area_um2 65,958 in the CI run of 46d2d3c), with 2,063 fF of extracted wiring before the ready buffer's four devices were added (core.wiring_fF in the CI run of 64cf6d8). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
 The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
 
@@ -104,22 +104,22 @@ On the extracted core the benches that start at full supply (noise, dac, thresho
 
 The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. Once cal_done is high the control script holds the host clock's source high, as a host may, because its edges otherwise cost about 110 steps a microsecond up to the packet. The packet starts at 112 us, after the latest calibration that the specification allows (100 us after the supply crosses 1.08 V, at 10 us on the slowest supply), so a repeated search fits before it. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
 
-The last green CI run, of commit 64cf6d8, took 3,130 s on the 8-core machine and 297.6 CPU-minutes in benches. The CI run of commit 06e4b21, which held this tree's benches together with the cascoded DAC and the bias's ready, failed (design failure notes) after about 52 minutes, by its log's times, as .ci/run printed no wall time once make failed; its wall-time report gave these CPU times, on the extracted core, with four ss_cold runs stopped early:
+The CI run of commit 46d2d3c on a clean clone (HOME empty) exited 0 with "ci wall time: 2652 s" on the 8-core machine, and its wall-time report gave 13,883.9 CPU-seconds in benches, 231.4 CPU-minutes, against the budget of 200 CPU-minutes and 30 minutes; the shortfall stands in the pending list (CI_time). The CI run of commit 4f2dfb6, before the bias's ready and the changes below, gave 206.3 CPU-minutes, but it ran on another machine (the project's CI): the benches that did not change between the two commits (delay_line and the core's delay_line) took 1.19 times as long in the run of 46d2d3c, so the two columns differ by machine as well as by bench. Each figure is one thread a run, from the wall-time report that `make check` prints.
 
-| Bench | Runs | CPU-seconds, 06e4b21 | CPU-seconds, 64cf6d8 |
+| Bench | Runs | CPU-seconds, 46d2d3c | CPU-seconds, 4f2dfb6 |
 |---|---|---|---|
-| threshold | 23 | 2,463 | 5,330 |
-| wake_0110, wake_0111, wake_1110 | 9 | 6,034 (862 to 936 at tt and ff_hot, ss_cold stopped) | 6,601 (704 to 767 each) |
-| wake_0100 | 1 | 861 | 743 |
-| dac | 3 | 447 | 970 |
-| calibration | 3 | 560 (ss_cold stopped) | 967 |
-| idle | 1 | 379 | 955 |
-| startup | 6 | 551 | 543 |
-| delay_line | 3 | 467 | 496 |
-| noise | 3 | 260 (ff_hot failed after 186) | 104 |
-| core's delay_line, with the planted ramp fault | 6 | 1,079 | 1,147 |
+| wake_0110, wake_0111, wake_1110 | 9 | 7,916 (787 to 951 each) | 6,635 (the run's total less the other benches) |
+| threshold | 23 | 1,891 (75 to 107 each) | 2,007 |
+| wake_0100 | 1 | 789 | 720 |
+| calibration | 3 | 650 | 594 |
+| delay_line | 3 | 437 | 367 |
+| startup | 6 | 434 | 412 |
+| dac | 3 | 395 | 355 |
+| idle | 1 | 285 | 345 |
+| noise | 3 | 109 | 119 |
+| core's delay_line, with the planted ramp fault | 6 | 979 | 825 |
 
-From these figures this tree, with the packet runs as in 64cf6d8, comes to about 220 CPU-minutes, still over the budget of 200 (estimate, not a measured run). The ten packet runs are now three fifths of it. The shortfall stands in the pending list.
+The ten packet runs are 63% of the total. In the run of 46d2d3c they start their packet at 112 us instead of 67 us, with the host clock stopped at cal_done, and at the machine factor of the unchanged benches they cost about what they did before. In a hand run of wake_0110 at ss_cold with `rusage`, with the packet at 112 us but the clock not yet stopped (design failure notes), the calibration up to 61 us took 9,487 timepoints, and the packet's 20 us of carrier about 44,000, 5,300 to 7,200 every 4 us.
 
 ## Layout of the repository
 
