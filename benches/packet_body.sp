@@ -68,10 +68,8 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .save v(xrx.xdec.bit3) v(xrx.xdec.bit2) v(xrx.xdec.bit1) v(xrx.xdec.bit0)
 .control
 * The decoder is held in reset and the SAR runs in Icarus until the trim (61.5 us at the earliest,
-* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge. At reltol
-* 1e-3 there wake_0110 reached cal_done at the same time and code as at 1e-4 at all three corners,
-* in half the steps.
-option reltol=1e-3 chgtol=1e-14
+* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge.
+option chgtol=1e-14
 stop when time = 61u
 run
 option reltol=1e-4 chgtol=1e-16

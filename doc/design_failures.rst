@@ -956,15 +956,3 @@ time with and without the new stop of the host clock, so the clock's stop did no
 time step argument of 1 ns instead of 5 ns, a 20 ns step limit, reltol 1e-5 or chgtol 1 fC the run
 finished, and all four gave 270.70 nW at 346, 389, 533 and 441 CPU-s. Fix: the receiver's run of
 the idle bench takes 1 ns.
-
-Packet calibration at reltol 1e-3
----------------------------------
-
-The packet decks' calibration, up to 61 us, cost about 165 CPU-s of each packet run. Hand runs of
-wake_0110's deck from the CI run of 46d2d3c, cut at cal_done, at reltol 1e-3 instead of 1e-4 up to
-61 us (chgtol 10 fC in both, the deck's own tolerances from 61 us) reached cal_done at the same
-time (64.5032, 66.5035 and 63.5032 us) with the same code (15, 14 and 19) at tt, ss_cold and ff_hot,
-in 2,798 to 3,032 timepoints instead of 5,433 to 5,925 and 78 to 90 CPU-s instead of 162 to 168.
-The decoder is held in reset and the SAR runs in Icarus until the trim, so the looser tolerance
-reaches no flip-flop; the packet runs at the deck's own tolerances. The calibration bench, which
-holds the calibration rows, stays at reltol 1e-4.
