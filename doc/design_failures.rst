@@ -956,3 +956,19 @@ time with and without the new stop of the host clock, so the clock's stop did no
 time step argument of 1 ns instead of 5 ns, a 20 ns step limit, reltol 1e-5 or chgtol 1 fC the run
 finished, and all four gave 270.70 nW at 346, 389, 533 and 441 CPU-s. Fix: the receiver's run of
 the idle bench takes 1 ns.
+
+Packet calibration at reltol 1e-3
+---------------------------------
+
+The packet decks' calibration, up to 61 us, cost about 165 CPU-s of each packet run. Hand runs of
+wake_0110's deck from the CI run of 46d2d3c, cut at cal_done, at reltol 1e-3 instead of 1e-4 up to
+61 us reached cal_done at the same time (64.5032, 66.5035 and 63.5032 us) with the same code (15,
+14 and 19) at tt, ss_cold and ff_hot, in 2,798 to 3,032 timepoints instead of 5,433 to 5,925. The
+change went in as commit 2aff9dd. Its CI run on a clean clone gave the same codes, edges, registers
+and wake in every packet, with margins within 0.2 ns of the run of 46d2d3c, and 203.3 CPU-minutes
+in benches, but at ff_hot all three packet runs printed "time reversal in Icarus Shim VPI" during
+the search (at 36.5 and 44.5 us), which the hand run at ff_hot had also printed three times and
+was missed there, and signoff rightly took no value from those runs (SIGNOFF FAIL). The looser
+steps are rejected after a SAR event more often, and the co-simulation cannot go back in time
+(note "Time reversal in the SAR's co-simulation" above). Not kept: the change was reverted
+(commit 4135a45), and the packet decks calibrate at reltol 1e-4 as in 46d2d3c.
