@@ -968,7 +968,7 @@ change went in as commit 2aff9dd. Its CI run on a clean clone gave the same code
 and wake in every packet, with margins within 0.2 ns of the run of 46d2d3c, and 203.3 CPU-minutes
 in benches, but at ff_hot all three packet runs printed "time reversal in Icarus Shim VPI" during
 the search (at 36.5 and 44.5 us), which the hand run at ff_hot had also printed three times and
-was missed there, and signoff rightly took no value from those runs (SIGNOFF FAIL). The looser
-steps are rejected after a SAR event more often, and the co-simulation cannot go back in time
-(note "Time reversal in the SAR's co-simulation" above). Not kept: the change was reverted
+was missed there, and signoff took no value from those runs (SIGNOFF FAIL). The likely cause is
+that the looser steps are rejected after a SAR event, which the co-simulation cannot take back
+(note "Time reversal in the SAR's co-simulation" above); this was not checked further. Not kept: the change was reverted
 (commit 4135a45), and the packet decks calibrate at reltol 1e-4 as in 46d2d3c.
