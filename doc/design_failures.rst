@@ -844,7 +844,7 @@ found in the time left. Both were taken out of the tree again (commits f430e4a a
 remain on their own branches; the SAR's sample in the last microsecond, the threshold bench's replay and the cheaper
 benches stay. The run also showed the packet runs at tt and ff_hot at 862 to 936 CPU-s each,
 against 704 to 767 s in the CI run of 64cf6d8. The ready buffer and the SAR's wait then came back
-alone (commit b751325), and the CI run of 46d2d3c, which holds them, passed at every corner; the
+alone (commit b751325), and the CI run of 46d2d3c, which holds them, passed at every corner on the extracted core; the
 cascodes stay on their branch, and have not been run again with the buffer.
 
 DAC not settled at the SAR's sample
@@ -912,9 +912,9 @@ runs of the bench's deck, extracted core of 4f2dfb6) each of these got through: 
 iterations a step instead of 100, a 20 ns step limit, 1 pF across the coil, the coil replaced by its
 17 ohm, and the rectifier's input tied to vss without tank or coil. Over all 23 runs on the core
 with the bias's ready buffer (``signoff sim signoff/daywur.toml threshold`` in a worktree of
-this tree), 1000 iterations still stopped samples 7 and 17 the same way, and the coil as its
+this tree, extracted core), 1000 iterations still stopped samples 7 and 17 the same way, and the coil as its
 resistance stopped sample 12 at node rf; the calibration bench at ss_cold, tried once with the coil
-as its resistance, stopped at 53 us. Tying the rectifier's input to vss got samples 7, 12, 17
+as its resistance (hand run, extracted core), stopped at 53 us. Tying the rectifier's input to vss got samples 7, 12, 17
 and 19 through but moved their final codes by one to four (7: 14 to 10, 17: 17 to 15, 19: 17 to
 18), because the search decides on a DAC that has not settled (D4 and its note above), so small
 changes to what loads det_p move the sampled det_n by a step or more. On samples 7 and 17 the
@@ -939,7 +939,7 @@ Host clock's edges after calibration
 ------------------------------------
 
 With the packet at 112 us, the first run of wake_0110 at ss_cold took 62,118 timepoints after
-61 us (hand run of the deck with ``rusage``): about 455 every 4 us from cal_done to the packet,
+61 us (hand run of the deck with ``rusage``, extracted core): about 455 every 4 us from cal_done to the packet,
 with the carrier off and the search ended, against 5,300 to 7,200 every 4 us in the packet. The
 one source still moving there was the host clock, gated by cal_done in the NOR but toggling on
 until 1 us before the packet. Fix: the packet and idle benches' control scripts stop at cal_done and hold the clock's source
@@ -951,7 +951,8 @@ Idle bench stopped during the search
 
 With the bias's ready in the tree again, the idle bench at tt stopped with "timestep too small"
 (cause unrecorded) at 41.8 us, in the search, as det fell after a code change (``signoff sim`` of
-the bench, extracted core). Hand runs of its deck with signoff's start-up file stopped at the same
+the bench, extracted core). Hand runs of its deck with signoff's start-up file, on the same
+extracted core, stopped at the same
 time with and without the new stop of the host clock, so the clock's stop did not cause it. With a
 time step argument of 1 ns instead of 5 ns, a 20 ns step limit, reltol 1e-5 or chgtol 1 fC the run
 finished, and all four gave 270.70 nW at 346, 389, 533 and 441 CPU-s. Fix: the receiver's run of
@@ -961,7 +962,7 @@ Packet calibration at reltol 1e-3
 ---------------------------------
 
 The packet decks' calibration, up to 61 us, cost about 165 CPU-s of each packet run. Hand runs of
-wake_0110's deck from the CI run of 46d2d3c, cut at cal_done, at reltol 1e-3 instead of 1e-4 up to
+wake_0110's deck from the CI run of 46d2d3c (extracted core), cut at cal_done, at reltol 1e-3 instead of 1e-4 up to
 61 us reached cal_done at the same time (64.5032, 66.5035 and 63.5032 us) with the same code (15,
 14 and 19) at tt, ss_cold and ff_hot, in 2,798 to 3,032 timepoints instead of 5,433 to 5,925. The
 change went in as commit 2aff9dd. Its CI run on a clean clone gave the same codes, edges, registers

@@ -98,7 +98,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The calibration bench runs at reltol 1e-4, as the packet benches' calibration does, which gave cal_done at the same clock edge at every corner. The threshold rows are one run a sample that replays the search and sweeps det_p, about 100 CPU-seconds on the extracted core, against about 240 for the earlier two runs of every code and a sweep. Its coil carries 1 pF of winding capacitance, without which gear stopped at the coil's node during det's release in some mismatch samples. The idle bench takes a 1 ns time step in the receiver's run, without which it stopped during the search at tt; four step and tolerance settings gave the same 270.70 nW (design failure notes).
+The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The calibration bench runs at reltol 1e-4, as the packet benches' calibration does, which gave cal_done at the same clock edge at every corner. The threshold rows are one run a sample that replays the search and sweeps det_p, about 100 CPU-seconds on the extracted core, against about 240 for the earlier two runs of every code and a sweep. Its coil carries 1 pF of winding capacitance, without which gear stopped at the coil's node during det's release in some mismatch samples. The idle bench takes a 1 ns time step in the receiver's run, without which it stopped during the search at tt; four step and tolerance settings gave the same 270.70 nW (hand runs of its deck, extracted core, design failure notes).
 
 On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; `signoff run` notes this for the noise and dac benches. The transient runs 200 us in the noise, dac and threshold benches (design failure notes give the comparison with 500 us).
 
@@ -119,7 +119,7 @@ The CI run of commit 46d2d3c on a clean clone (HOME empty) exited 0 with "ci wal
 | noise | 3 | 109 | 119 |
 | core's delay_line, with the planted ramp fault | 6 | 979 | 825 |
 
-The ten packet runs are 63% of the total. In the run of 46d2d3c they start their packet at 112 us instead of 67 us, with the host clock stopped at cal_done, and at the machine factor of the unchanged benches they cost about what they did before. In a hand run of wake_0110 at ss_cold with `rusage`, with the packet at 112 us but the clock not yet stopped (design failure notes), the calibration up to 61 us took 9,487 timepoints, and the packet's 20 us of carrier about 44,000, 5,300 to 7,200 every 4 us.
+The ten packet runs are 63% of the total. In the run of 46d2d3c they start their packet at 112 us instead of 67 us, with the host clock stopped at cal_done, and at the machine factor of the unchanged benches they cost about what they did before. In a hand run of wake_0110 at ss_cold with `rusage` on the extracted core, with the packet at 112 us but the clock not yet stopped (design failure notes), the calibration up to 61 us took 9,487 timepoints, and the packet's 20 us of carrier about 44,000, 5,300 to 7,200 every 4 us.
 
 ## Layout of the repository
 
