@@ -104,7 +104,7 @@ On the extracted core the benches that start at full supply (noise, dac, thresho
 
 The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. Once cal_done is high the control script holds the host clock's source high, as a host may, because its edges otherwise cost about 110 steps a microsecond up to the packet. The packet starts at 112 us, after the latest calibration that the specification allows (100 us after the supply crosses 1.08 V, at 10 us on the slowest supply), so a repeated search fits before it. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
 
-The CI run of commit 46d2d3c on a clean clone (HOME empty) exited 0 with "ci wall time: 2652 s" on the 8-core machine, and its wall-time report gave 13,883.9 CPU-seconds in benches, 231.4 CPU-minutes, against the budget of 200 CPU-minutes and 30 minutes; the shortfall stands in the pending list (CI_time). The CI run of commit 4f2dfb6, before the bias's ready and the changes below, gave 206.3 CPU-minutes, but it ran on another machine (the project's CI): the benches that did not change between the two commits (delay_line and the core's delay_line) took 1.19 times as long in the run of 46d2d3c, so the two columns differ by machine as well as by bench. A later clean-clone CI run on the same 8-core machine, of commit 2aff9dd (the packet calibration at reltol 1e-3, reverted because its ff_hot packet runs failed, design failure notes), measured the unchanged core's delay_line at 904 CPU-s against 979, so runs on one machine also spread by about 8%. Each figure is one thread a run, from the wall-time report that `make check` prints.
+The CI run of commit 46d2d3c on a clean clone (HOME empty) exited 0 with "ci wall time: 2652 s" on the 8-core machine, and its wall-time report gave 13,883.9 CPU-seconds in benches, 231.4 CPU-minutes, against the budget of 200 CPU-minutes and 30 minutes; the shortfall stands in the pending list (CI_time). The CI run of commit 4f2dfb6, before the bias's ready and the changes below, gave 206.3 CPU-minutes, but it ran on another machine (the project's CI): the benches that did not change between the two commits (delay_line and the core's delay_line) took 1.19 times as long in the run of 46d2d3c, so the two columns differ by machine as well as by bench. A later clean-clone CI run on the same 8-core machine, of commit 2aff9dd (the packet calibration at reltol 1e-3, reverted because its ff_hot packet runs failed, design failure notes), measured the unchanged core's delay_line at 904 CPU-s against 979, so runs on one machine also spread by about 8%. The clean-clone CI run of commit f5eecec, whose benches are those of 46d2d3c, exited 0 with "ci wall time: 2332 s", SIGNOFF PASS core and SIGNOFF OPEN daywur, the same figures as in the table of results, and 208.9 CPU-minutes in benches (packets 7,328 CPU-s, threshold 2,039, core's delay_line 849). Each figure is one thread a run, from the wall-time report that `make check` prints.
 
 | Bench | Runs | CPU-seconds, 46d2d3c | CPU-seconds, 4f2dfb6 |
 |---|---|---|---|
