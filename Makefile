@@ -9,7 +9,7 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 decoder
 
-.PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings stretch layout clean
+.PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings stretch layout pex clean
 
 all: build
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
@@ -39,7 +39,7 @@ $(SAR)/sar.vvp: rtl/sar.sv
 	mkdir -p $(SAR)
 	iverilog -g2012 -o $@ $<
 
-check: build layout test signoff pending
+check: build layout pex test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -70,7 +70,7 @@ strong-field: build
 	signoff sim signoff/daywur.toml strong_field --corner ss_cold
 	signoff sim signoff/daywur.toml strong_field --corner ff_hot
 
-corners: build
+corners: build layout pex
 	@for bench in $(PACKETS) calibration threshold delay_line dac startup; do \
 	  for corner in ss_cold ff_hot; do \
 	    signoff sim signoff/daywur.toml $$bench --corner $$corner; \
@@ -80,7 +80,7 @@ corners: build
 # the 14 mV stretch packets at the three corners, outside CI, recorded in doc/stretch.rst
 STRETCH := wake14_0110 wake14_0111 wake14_1110
 
-stretch: build layout
+stretch: build layout pex
 	@mkdir -p build/stretch
 	@for bench in $(STRETCH); do \
 	  signoff sim benches/stretch.toml $$bench --corner tt,ss_cold,ff_hot -j 3 \
@@ -120,6 +120,16 @@ build/layout/core.gds: layout/core.py $(CORE_BLOCKS)
 build/layout/core_lvs.sp: $(CORE_BLOCKS)
 	mkdir -p build/layout
 	sed -e 's/ *[$$].*//' -e '/cparasitic/d' $^ > $@
+
+# The netlist that the benches simulate for the drawn core: Magic's extraction (signoff extract,
+# from layout/magic.toml, which names no netlist of the project's) with its exactly parallel
+# fingers merged into one instance with m (daywur/parallel.py says why).
+pex: build/layout/core_pex.spice
+
+build/layout/core_pex.spice: build/layout/core.gds build/layout/core_lvs.sp layout/magic.toml daywur/parallel.py
+	rm -f $@
+	signoff extract layout/magic.toml core --to build/magic
+	$(PYTHON) -m daywur.parallel build/magic/core.spice $@
 
 doc/core_layout.png: build/layout/core.gds layout/core.py
 	$(PYTHON_EXE) layout/core.py --render $< --png $@

@@ -49,12 +49,13 @@ def deck(vdd):
         "",
         "vdd vdd 0 {vdd}",
         "* the coil itself, because its resistance alone on rf made a stiff node that stopped",
-        "* trapezoidal steps at code changes, with 1 pF of winding capacitance across it: without",
-        "* it gear stopped with timestep too small at the coil's node during det's release in some",
-        "* tt mismatch samples, at 100 and at 1000 newton iterations a step",
-        "lcoil 0 coil 4u",
-        "ccoil 0 coil 1p",
-        "rcoil coil rf 17.0",
+        "* trapezoidal steps at code changes. Its resistance comes first, so that the node inside",
+        "* the coil holds no capacitance: with the inductance first and 1 pF on that node (a 17 ps",
+        "* pole) gear stopped there during det's release in some tt mismatch samples. The 1 pF of",
+        "* winding capacitance sits across the coil's ends.",
+        "rcoil 0 coil 17.0",
+        "lcoil coil rf 4u",
+        "ccoil 0 rf 1p",
         "xtank rf 0 tank",
         "xrect rf det_p pb boost vdd 0 rectifier",
         "vboost boost 0 0",
@@ -199,12 +200,12 @@ def replay(folder, trials):
         if shutil.which(tool) is None:
             raise threshold.ThresholdError(f"{tool} is not on the path")
     sequence = sum(1 << k for k, (_, high) in enumerate(trials) if high)
-    image = folder / "search.vvp"
+    image = folder / "replay.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "threshold_search.sv"),
                     str(ROOT / "rtl" / "sar.sv")], check=True, capture_output=True, text=True, timeout=120)
     result = subprocess.run(["vvp", "-n", str(image), f"+det_seq={sequence:x}", f"+trials={len(trials)}"],
                             capture_output=True, text=True, timeout=120)
-    (folder / "search.log").write_text(result.stdout + result.stderr)
+    (folder / "replay.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise threshold.ThresholdError(f"the search failed in Icarus\n{result.stdout[-1000:]}")
     return threshold.read_search(result.stdout)

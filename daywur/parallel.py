@@ -1,0 +1,131 @@
+"""Merge the exactly parallel devices of an extracted netlist into one instance with m.
+
+Magic lists every gate finger of the drawn core as a device of its own: the bias's K stack alone,
+eight stages of 24 fingers, becomes 192 instances of 0.5 um. Fingers that share all their nodes,
+their model and every size (w, l, ad, as, pd, ps) are one device with m equal to their count,
+which the kit's models multiply exactly in current, charge and noise. Capacitors and resistors are
+written as they are, so the wiring capacitance stays Magic's.
+
+Under mismatch the kit draws one deviation of width and length for each instance, so m fingers
+merged into one share it, where separate fingers would average theirs; the threshold voltage and
+mobility deviations scale with m as for separate fingers.
+
+    python -m daywur.parallel build/magic/core.spice build/layout/core_pex.spice
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+
+class ParallelError(Exception):
+    pass
+
+
+def _logical_lines(text):
+    """Lines with their '+' continuations joined, as ngspice reads them."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines or lines[-1][1].startswith(("*", ".")):
+                raise ParallelError(f"line {number}: a continuation with no element before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line.rstrip()))
+    return lines
+
+
+def _split(number, line):
+    """(name, nodes and model, sizes without m, m) of an X element."""
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    sizes = [word for word in words[1:] if "=" in word]
+    if len(positional) < 2:
+        raise ParallelError(f"line {number}: {words[0]} has no nodes and model")
+    if words[1:1 + len(positional)] != positional:
+        raise ParallelError(f"line {number}: {words[0]} has a node after its sizes")
+    count = 1
+    kept = []
+    for size in sizes:
+        key, _, value = size.partition("=")
+        if key.lower() == "m":
+            try:
+                count = int(value)
+            except ValueError:
+                raise ParallelError(f"line {number}: {words[0]} has m={value}, not a whole number") from None
+        else:
+            kept.append(size)
+    return words[0], tuple(positional), tuple(kept), count
+
+
+def merge(text):
+    """(netlist, devices before, devices after): every subcircuit with its parallel X devices merged."""
+    out = []
+    inside = False
+    groups = {}
+    before = after = 0
+    for number, line in _logical_lines(text):
+        lowered = line.lower()
+        if not line.strip() or line.startswith("*"):
+            out.append(line)
+        elif lowered.startswith(".subckt"):
+            if inside:
+                raise ParallelError(f"line {number}: .subckt inside a .subckt")
+            inside, groups = True, {}
+            out.append(line)
+        elif lowered.startswith(".ends"):
+            if not inside:
+                raise ParallelError(f"line {number}: .ends with no .subckt")
+            inside = False
+            out.append(line)
+        elif lowered.startswith("."):
+            out.append(line)
+        elif not inside:
+            raise ParallelError(f"line {number}: an element outside a .subckt")
+        elif line[0] in "Xx":
+            name, positional, sizes, count = _split(number, line)
+            before += count
+            key = (positional, tuple(sorted(sizes)))
+            if key in groups:
+                groups[key][3] += count
+            else:
+                groups[key] = [name, positional, sizes, count]
+                out.append(groups[key])
+        elif line[0] in "CcRr":
+            out.append(line)
+        else:
+            raise ParallelError(f"line {number}: {line.split()[0]} is no device, capacitor or resistor")
+    if inside:
+        raise ParallelError("the last .subckt has no .ends")
+    lines = []
+    for entry in out:
+        if isinstance(entry, list):
+            name, positional, sizes, count = entry
+            after += 1
+            lines.append(" ".join([name, *positional, *sizes, *([f"m={count}"] if count > 1 else [])]))
+        else:
+            lines.append(entry)
+    if not after:
+        raise ParallelError("no device in any .subckt")
+    return "\n".join(lines) + "\n", before, after
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source", help="the netlist that signoff extract wrote")
+    parser.add_argument("target", help="the netlist to write")
+    args = parser.parse_args(argv)
+    try:
+        text, before, after = merge(Path(args.source).read_text())
+    except (OSError, ParallelError) as error:
+        print(f"parallel: {error}", file=sys.stderr)
+        return 1
+    header = (f"* generated by python -m daywur.parallel from {args.source}: "
+              f"{before} devices of Magic's extraction merged into {after} instances with m\n")
+    Path(args.target).write_text(header + text)
+    print(f"{args.target}: {before} devices as {after} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
