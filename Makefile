@@ -11,7 +11,7 @@ PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 decoder
 
 .PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings stretch layout pex clean
 
-all: build
+all: build layout pex
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
 
 build: tables sar

@@ -973,3 +973,49 @@ was missed there, and signoff took no value from those runs (SIGNOFF FAIL). The 
 that the looser steps are rejected after a SAR event, which the co-simulation cannot take back
 (note "Time reversal in the SAR's co-simulation" above); this was not checked further. Not kept: the change was reverted
 (commit 4135a45), and the packet decks calibrate at reltol 1e-4 as in 46d2d3c.
+
+Merged fingers and the packet calibration
+-----------------------------------------
+
+Magic lists every gate finger of the drawn core as a device of its own, 393 in all, 192 of them
+the bias's K stack and its comparator copy, and device evaluation took 166 of the 186 s of a
+calibration-only run of wake_0110's deck at tt (``.option acct``: 34,824 Newton iterations for
+8,527 timepoints, 2,105 of them rejected). The benches now simulate that extraction with its
+exactly parallel fingers (same nodes, model and every size) merged into one instance with m,
+156 instances in all (``make pex``, ``daywur/parallel.py``); a deck of three parallel fingers
+against one with m=3 gave the same drain current to ten digits. The first hand run of the merged
+netlist, wake_0110's deck cut at 66 us at tt with signoff's start-up file, stopped with timestep
+too small (cause unrecorded) at 38.70 us, during the search. Merging every group but those of one
+block (the DAC, the detector or the delay line) or every group but those with a node on vdd
+finished, each with code 15 and cal_done at 64.503 us, so no one group caused it. Fix: every node
+has 1e14 ohm to ground (``rshunt``, 12 fA at 1.2 V), with which the fully merged run finished with
+the same code and cal_done. In the first ``make signoff`` of the tree the nine nominal packets
+then gave the codes, registers, wake and margins of the CI run of f5eecec (0.4221 us at tt for
+wake_0110, as before), in 493 to 588 instead of 685 to 798 s a run. Under mismatch the kit draws
+one deviation of width and length for each instance, so merged fingers share theirs where separate
+fingers averaged them, and the threshold over the 20 tt samples moved from 10.38 to 18.50 mV to
+9.557 to 19.014 mV; the three nominal corners stayed within 2 uV (12.214, 13.952 and 10.654 mV).
+
+Threshold samples at the coil's node with the shunt
+---------------------------------------------------
+
+In that ``make signoff`` tt samples 6 and 13 of the threshold bench stopped with timestep too small
+at the coil's node, at 132.6 us in sample 6, as det was released on the falling ramp. The node
+held the 1 pF of winding capacitance between the coil's inductance and its 17 ohm, a 17 ps pole.
+Hand runs of both samples' decks finished with the shunt taken out, with a 20 ns step limit, or
+with the coil's resistance first and its inductance next to rf, so that the node inside the coil
+holds no capacitance, and all gave the same final codes (13 and 16) and trips within 1.2 uV of each other. Fix: the coil's
+resistance comes first and the 1 pF sits across the coil's ends. The three corners and the 20 tt
+samples then all finished (``signoff sim`` of threshold, this tree): 12.214, 13.952 and 10.654 mV,
+and 9.557 to 19.014 mV over the samples.
+
+Packet deck under mismatch stopped during the search
+----------------------------------------------------
+
+After the merge, wake_0110 at ff_hot over two fixed-seed samples (``signoff sim`` with
+``--samples 2``, commit 4d957a2) woke in sample 1 (code 19, 8 det edges, the register right after
+every shift, margin 0.519 us), but sample 2 stopped with timestep too small (cause unrecorded) at
+48.6 us, during the search, and printed "cal_done never rose". This is the same kind of stop as the
+merged netlist's at 38.70 us before the shunt. Cause not yet found, and no fix yet: no row runs the
+packets over mismatch yet, and the packet rows over samples stand in the pending list
+(packet_mismatch).

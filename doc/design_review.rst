@@ -194,8 +194,10 @@ are run.
        trtol to 1 whenever an XSPICE device is present.
      - serious
      - ``set xtrtol=7`` in every run, options chosen by measurement, dead time cut from the
-       packet decks.
-     - Per-bench CPU times printed by ``make check`` and the CI time in the README.
+       packet decks, and the extracted core simulated with its exactly parallel fingers merged
+       (``make pex``).
+     - Per-bench CPU times printed by ``make check`` and the CI time in the README: 118.1
+       CPU-minutes and 1,358 s in the clean-clone CI run of commit 4d957a2.
    * - B7
      - threshold at tt and ff_hot. The probe triangle lifted det_p by at most 23 mV, under the
        trimmed threshold.
@@ -247,9 +249,9 @@ Review of the revision
      - With xtrtol alone the packet runs still take 8 to 11 minutes each, about 280 CPU-minutes
        with the threshold samples, the idle run and the extracted core.
      - serious
-     - The threshold rows are a trim search with the RTL's decisions, and dead simulated time is
-       cut.
-     - Per-bench CPU times printed by ``make check``.
+     - The threshold rows are a trim search with the RTL's decisions, dead simulated time is
+       cut, and the extracted core is simulated with its parallel fingers merged.
+     - Per-bench CPU times printed by ``make check``; as B6.
 
 Review of the drawn core
 ------------------------
@@ -336,5 +338,7 @@ nominal point and the trust that can be put in the packet benches.
      - serious
      - Packet decks on gear steps at reltol 1e-4 and chgtol 1e-16, chosen by measurement on
        that sample against trapezoidal steps damped with xmu 0.4 and at trtol 1.
-     - That sample run again on gear (register 10010110, wake 1, design failure notes), and the
-       register rows of D3 at every corner.
+     - That sample run again on gear (register 10010110, wake 1, design failure notes), and once
+       more on the extraction with merged fingers (``signoff sim`` of wake_0110 at ff_hot with two
+       samples, commit 4d957a2: register 10010110, 8 det edges, wake 1), and the register rows of
+       D3 at every corner.

@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 46d2d3c on a clean clone (.ci/run with HOME empty, exit 0, SIGNOFF PASS core and SIGNOFF OPEN daywur, whose open rows all stand in signoff/pending), unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 4d957a2 on a clean clone (.ci/run with HOME empty, exit 0, SIGNOFF PASS core and SIGNOFF OPEN daywur, whose open rows all stand in signoff/pending), unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -29,12 +29,12 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | wake_0110_edges, _0111, _1110 and their _register rows (the project's own) | exactly 8 det falling edges, no register bit unlike the packet after any shift or at the end | 8 and 0 for the three packets at every corner | every corner, extracted core | met |
 | wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
-| idle_power | at most 500 nW | 270.70 nW with the bias's ready buffer, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| idle_power | at most 500 nW | 270.73 nW with the bias's ready buffer, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
 | noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 12.21 (tt, final code 15), 13.95 (ss_cold, 14), 10.65 (ff_hot, 19) | every corner, extracted core | met |
-| threshold_mismatch | 5 to 27 mV | 10.38 to 18.50 mV over 20 samples | tt, 20 samples, extracted core | met |
-| dac_step_min | at least 2 mV | 2.74 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
-| dac_step_max | at most 4.8 mV | 3.22 (tt), 3.06 (ss_cold), 2.89 (ff_hot) | every corner, extracted core | met |
+| threshold_mismatch | 5 to 27 mV | 9.557 to 19.014 mV over 20 samples | tt, 20 samples, extracted core | met |
+| dac_step_min | at least 2 mV | 2.76 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
+| dac_step_max | at most 4.8 mV | 3.21 (tt), 3.06 (ss_cold), 2.89 (ff_hot) | every corner, extracted core | met |
 | dac_settle (the project's own) | at most 0.25 of a step | 2.48 (tt), 2.92 (ss_cold), 2.11 (ff_hot) where the SAR samples det, 3.5 us into a trial | every corner, extracted core | missed, pending |
 | delay | 1.6 to 3.0 us | 2.30 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
 | core_delay | 1.6 to 3.0 us | 2.30 (tt), 2.73 (ss_cold), 1.90 (ff_hot) (`signoff run signoff/core.toml`, same CI run) | every corner, extracted core | met |
@@ -43,11 +43,11 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | bias_startup | at most 20 us | 17.5 (tt), 19.8 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The search's final code agrees across the benches at each corner in the CI run of 46d2d3c: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench, in the calibration bench and in every packet bench. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample. Because the DAC has not settled at the sample (dac_settle), a small change to what loads det_p can move a sample's final code by a step or more (design failure notes, threshold runs stopped at the coil's node).
+The search's final code agrees across the benches at each corner in the CI run of 4d957a2: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench, in the calibration bench and in every packet bench. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample. Because the DAC has not settled at the sample (dac_settle), a small change to what loads det_p can move a sample's final code by a step or more (design failure notes, threshold runs stopped at the coil's node).
 
-The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures; in the CI run of 46d2d3c every packet counted 8 edges and held its bits after every shift. D ranged over 2.23 to 2.30 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.90 us at ff_hot. The decode margin at ff_hot, 0.17 to 0.20 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.14 to 0.20 us before the next burst at tt, 0.27 to 0.29 us at ff_hot and 0.42 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.49 to 0.50 (ss_cold), 0.73 to 0.75 (tt) and 0.66 to 0.67 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (-0.02 to -0.07 mV on the threshold bench).
+The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures; in the CI run of 4d957a2 every packet counted 8 edges and held its bits after every shift. D ranged over 2.23 to 2.30 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.90 us at ff_hot. The decode margin at ff_hot, 0.165 to 0.198 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.14 to 0.20 us before the next burst at tt, 0.27 to 0.29 us at ff_hot and 0.42 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.49 to 0.50 (ss_cold), 0.73 to 0.75 (tt) and 0.66 to 0.67 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (the threshold bench prints -0.02 to -0.07 mV, which is det's chatter at the trip, pending list).
 
-The drawn core is 263.3 um by 250.5 um (core.area_um2 65,958 in the CI run of 46d2d3c), with 2,063 fF of extracted wiring before the ready buffer's four devices were added (core.wiring_fF in the CI run of 64cf6d8). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
+The drawn core is 263.3 um by 250.5 um (core.area_um2 65,958 in the CI run of 4d957a2), with 2,075 fF of extracted wiring (core.wiring_fF, same run). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
 The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
 
@@ -85,9 +85,10 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables, the SAR's gate netlist and its SPICE and the SAR's Icarus image for d_cosim, then runs the matching packet at typical and prints the register after every shift, det's falling edges and wake |
-| `make check` | the test command: the layout, pytest, `signoff run` on every configuration in `signoff/` (the receiver's `daywur.toml` and the drawn core's `core.toml`), the wall and CPU time of every bench, and `signoff/pending` |
+| `make` | builds the device tables, the SAR's gate netlist and its SPICE and the SAR's Icarus image for d_cosim, draws and extracts the core, then runs the matching packet at typical and prints the register after every shift, det's falling edges and wake |
+| `make check` | the test command: the layout, its extraction with merged fingers, pytest, `signoff run` on every configuration in `signoff/` (the receiver's `daywur.toml` and the drawn core's `core.toml`), the wall and CPU time of every bench, and `signoff/pending` |
 | `make layout` | draws the core into `build/layout/core.gds` and writes the schematic that its LVS compares, without the estimated wire loads |
+| `make pex` | takes Magic's extraction of the drawn core (`signoff extract`) and writes it with its exactly parallel fingers merged, `build/layout/core_pex.spice`, which the benches simulate |
 | `make strong-field` | the recorded strong-field run at 200 mV and 1 V induced |
 | `make corners` | the packet and block benches at ss_cold and ff_hot, outside CI |
 | `make crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
@@ -98,28 +99,26 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. The calibration bench runs at reltol 1e-4, as the packet benches' calibration does, which gave cal_done at the same clock edge at every corner. The threshold rows are one run a sample that replays the search and sweeps det_p, about 100 CPU-seconds on the extracted core, against about 240 for the earlier two runs of every code and a sweep. Its coil carries 1 pF of winding capacitance, without which gear stopped at the coil's node during det's release in some mismatch samples. The idle bench takes a 1 ns time step in the receiver's run, without which it stopped during the search at tt; four step and tolerance settings gave the same 270.70 nW (hand runs of its deck, extracted core, design failure notes).
+The benches simulate the drawn core as Magic extracts it, with its exactly parallel fingers merged: `make pex` takes Magic's netlist of the core from `signoff extract layout/magic.toml core` (a configuration that names no netlist of the project's) and `daywur/parallel.py` writes every group of devices that share all their nodes, their model and every size as one instance with m, 156 instances for Magic's 393, with Magic's capacitors and resistors as they are. The configurations name the result as the core's `extracted` netlist, which `signoff run` compares with the schematic and with Magic's capacitance (pex, 2,075 fF). A merged instance is the same circuit at every corner; under mismatch the kit draws one width and length deviation for it, where its fingers drew one each (design failure notes). Every run also puts 1e14 ohm from every node to ground (`rshunt`, 12 fA at 1.2 V), without which the merged netlist stopped the packet calibration at tt.
 
-On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; `signoff run` notes this for the noise and dac benches. The transient runs 200 us in the noise, dac and threshold benches (design failure notes give the comparison with 500 us).
+The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, the calibration bench at reltol 1e-4 as the packets' calibration does, and every run sets `xtrtol=7`. The packet benches calibrate up to 61 us at the default chgtol of 10 fC, while the decoder is held in reset, then set the deck's own tolerances; once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The threshold rows are one run a sample that replays the search and sweeps det_p; its coil has its resistance first, so that no capacitance sits on the node inside it. The idle bench takes a 1 ns time step in the receiver's run. On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot. The 14 mV stretch packets run outside CI, in `make stretch`.
 
-The packet benches run their calibration up to 61 us at the default chgtol of 10 fC, then stop, set the deck's own tolerances and resume. Until the trim (61.5 us at the earliest, at ff_hot) the decoder is held in reset and the SAR runs in Icarus, so no flip-flop's state is at stake, and the calibration bench runs at that chgtol throughout. On the trapezoidal steps that the decks then used, wake_0110 took 504 instead of 642 CPU-seconds at tt, 485 instead of 741 at ss_cold and 516 instead of 755 at ff_hot (`signoff sim`, extracted core, on a shared machine whose spread was up to 20%), with the same code and cal_done and every width, delay and gap low time within 0.5 ns. Once cal_done is high the control script holds the host clock's source high, as a host may, because its edges otherwise cost about 110 steps a microsecond up to the packet. The packet starts at 112 us, after the latest calibration that the specification allows (100 us after the supply crosses 1.08 V, at 10 us on the slowest supply), so a repeated search fits before it. The calibration bench ends once cal_done is high. The 14 mV stretch packets run outside CI, in `make stretch`.
+The CI run of commit 4d957a2 on a clean clone (`.ci/run` with HOME empty, on the 8-core machine) exited 0 with "ci wall time: 1358 s", SIGNOFF PASS core and SIGNOFF OPEN daywur, whose open rows all stand in signoff/pending, and its wall-time report gave 7,088.1 CPU-seconds in benches, 118.1 CPU-minutes, within the budget of 200 CPU-minutes and 30 minutes. At that rate a 2-core machine needs about an hour for the benches. The clean-clone CI run of commit f5eecec, before the merge, took 2,332 s and 208.9 CPU-minutes on the same machine, and runs on this machine spread by 8 to 15% between runs. Each figure is one thread a run, from the wall-time report that `make check` prints.
 
-The CI run of commit 46d2d3c on a clean clone (HOME empty) exited 0 with "ci wall time: 2652 s" on the 8-core machine, and its wall-time report gave 13,883.9 CPU-seconds in benches, 231.4 CPU-minutes, against the budget of 200 CPU-minutes and 30 minutes; the shortfall stands in the pending list (CI_time). The CI run of commit 4f2dfb6, before the bias's ready and the changes below, gave 206.3 CPU-minutes, but it ran on another machine (the project's CI): the benches that did not change between the two commits (delay_line and the core's delay_line) took 1.19 times as long in the run of 46d2d3c, so the two columns differ by machine as well as by bench. A later clean-clone CI run on the same 8-core machine, of commit 2aff9dd (the packet calibration at reltol 1e-3, reverted because its ff_hot packet runs failed, design failure notes), measured the unchanged core's delay_line at 904 CPU-s against 979, so runs on one machine also spread by about 8%. The clean-clone CI run of commit f5eecec, whose benches are those of 46d2d3c, exited 0 with "ci wall time: 2332 s", SIGNOFF PASS core and SIGNOFF OPEN daywur, the same figures as in the table of results, and 208.9 CPU-minutes in benches (packets 7,328 CPU-s, threshold 2,039, core's delay_line 849). Each figure is one thread a run, from the wall-time report that `make check` prints.
-
-| Bench | Runs | CPU-seconds, 46d2d3c | CPU-seconds, 4f2dfb6 |
+| Bench | Runs | CPU-seconds, 4d957a2 | CPU-seconds, f5eecec |
 |---|---|---|---|
-| wake_0110, wake_0111, wake_1110 | 9 | 7,916 (787 to 951 each) | 6,635 (the run's total less the other benches) |
-| threshold | 23 | 1,891 (75 to 107 each) | 2,007 |
-| wake_0100 | 1 | 789 | 720 |
-| calibration | 3 | 650 | 594 |
-| delay_line | 3 | 437 | 367 |
-| startup | 6 | 434 | 412 |
-| dac | 3 | 395 | 355 |
-| idle | 1 | 285 | 345 |
-| noise | 3 | 109 | 119 |
-| core's delay_line, with the planted ramp fault | 6 | 979 | 825 |
+| wake_0110, wake_0111, wake_1110 | 9 | 4,104 (412 to 482 each) | 6,671 |
+| threshold | 23 | 748 (27 to 42 each) | 2,039 |
+| calibration | 3 | 431 | 629 |
+| wake_0100 | 1 | 420 | 657 |
+| startup | 6 | 272 | 440 |
+| delay_line | 3 | 255 | 401 |
+| idle | 1 | 217 | 335 |
+| dac | 3 | 132 | 407 |
+| noise | 3 | 45 | 108 |
+| core's delay_line, with the planted ramp fault | 6 | 465 | 849 |
 
-The ten packet runs are 63% of the total. In the run of 46d2d3c they start their packet at 112 us instead of 67 us, with the host clock stopped at cal_done, and at the machine factor of the unchanged benches they cost about what they did before. In a hand run of wake_0110 at ss_cold with `rusage` on the extracted core, with the packet at 112 us but the clock not yet stopped (design failure notes), the calibration up to 61 us took 9,487 timepoints, and the packet's 20 us of carrier about 44,000, 5,300 to 7,200 every 4 us.
+The ten packet runs are 64% of the total, most of it the packet's 20 us of carrier. In a hand run of wake_0110's deck at tt (signoff's start-up file, the extracted core before the merge) the calibration up to cal_done at 64.5 us took 7,271 timepoints, the wait to the packet about 780, and the packet about 22,000.
 
 ## Layout of the repository
 
@@ -129,10 +128,10 @@ The ten packet runs are 63% of the total. In the run of 46d2d3c they start their
 | `benches/` | ngspice testbenches, one a row, the packet decks' shared body (`packet_body.sp`), the threshold's trim search, the SAR's d_cosim wrapper and the crossings and stretch configurations |
 | `rtl/` | the SAR in SystemVerilog |
 | `flow/` | the SAR's synthesis script |
-| `daywur/` | device tables, the gate-netlist generator and the wall-time report |
+| `daywur/` | device tables, the gate-netlist generator, the merge of the core's parallel fingers and the wall-time report |
 | `tests/` | pytest tests, with `cases/` for inputs written here |
 | `signoff/` | the sign-off configurations of the receiver and the core, the locked limit tables and the pending list |
-| `layout/` | the core's gdstk script |
+| `layout/` | the core's gdstk script, and the configuration from which `make pex` takes Magic's extraction |
 | `doc/` | the design review tables, the design failure notes, the crossings and stretch records and the layout plot |
 
 `model/` is reserved for the real-number model, which does not exist yet.
