@@ -978,44 +978,93 @@ Merged fingers and the packet calibration
 -----------------------------------------
 
 Magic lists every gate finger of the drawn core as a device of its own, 393 in all, 192 of them
-the bias's K stack and its comparator copy, and device evaluation took 166 of the 186 s of a
-calibration-only run of wake_0110's deck at tt (``.option acct``: 34,824 Newton iterations for
-8,527 timepoints, 2,105 of them rejected). The benches now simulate that extraction with its
-exactly parallel fingers (same nodes, model and every size) merged into one instance with m,
-156 instances in all (``make pex``, ``daywur/parallel.py``); a deck of three parallel fingers
-against one with m=3 gave the same drain current to ten digits. The first hand run of the merged
-netlist, wake_0110's deck cut at 66 us at tt with signoff's start-up file, stopped with timestep
-too small (cause unrecorded) at 38.70 us, during the search. Merging every group but those of one
-block (the DAC, the detector or the delay line) or every group but those with a node on vdd
-finished, each with code 15 and cal_done at 64.503 us, so no one group caused it. Fix: every node
-has 1e14 ohm to ground (``rshunt``, 12 fA at 1.2 V), with which the fully merged run finished with
-the same code and cal_done. In the first ``make signoff`` of the tree the nine nominal packets
-then gave the codes, registers, wake and margins of the CI run of f5eecec (0.4221 us at tt for
-wake_0110, as before), in 493 to 588 instead of 685 to 798 s a run. Under mismatch the kit draws
-one deviation of width and length for each instance, so merged fingers share theirs where separate
-fingers averaged them, and the threshold over the 20 tt samples moved from 10.38 to 18.50 mV to
-9.557 to 19.014 mV; the three nominal corners stayed within 2 uV (12.214, 13.952 and 10.654 mV).
+the bias's K stack and its comparator copy. In a hand run of wake_0110's deck from the CI run of
+f5eecec at tt, cut at 66 us, with signoff's start-up file and Magic's unmerged extraction of the
+core, device evaluation took 166 of the 186 s (``.option acct``: 34,824 Newton iterations for 8,527
+timepoints, 2,105 of them rejected). The benches now simulate that extraction with its exactly
+parallel fingers (same nodes, model and every size) merged into one instance with m, 156
+instances in all (``make pex``, ``daywur/parallel.py``). A probe deck of single kit devices at tt,
+three parallel fingers against one with m=3, gave the same drain current to ten digits.
+
+The first hand run of the merged netlist, the same cut deck at tt, stopped with timestep too small
+(cause unrecorded) at 38.70 us, during the search. Hand runs of the same deck that merged every
+group but those of one block (the DAC, the detector or the delay line), or every group but those
+with a node on vdd, finished, each with code 15 and cal_done at 64.503 us, as the unmerged run did,
+so no one group caused it. The cause found is only that the merged netlist takes other steps
+through the search. Fix: every node has 1e14 ohm to ground (``rshunt``, 12 fA at 1.2 V), with
+which the fully merged hand run finished with the same code and cal_done.
+
+In ``make signoff`` on the tree of commit 4d957a2 before its threshold coil change (extracted core,
+merged) the nine nominal packets gave the codes, registers, wake and margins of the CI run of
+f5eecec (0.4221 us at tt for wake_0110 in both), in 493 to 588 instead of 685 to 798 CPU-s a run,
+and the CI run of 4d957a2 gave the same. Under mismatch the kit draws one deviation of width and
+length for each instance, so merged fingers share theirs where separate fingers averaged them: the
+threshold over the 20 tt samples went from 10.38 to 18.50 mV (CI run of f5eecec) to 9.557 to
+19.014 mV (CI run of 4d957a2), while the three nominal corners moved by 2 uV at most (12.214,
+13.952 and 10.654 mV in the CI run of 4d957a2), all on the extracted core.
 
 Threshold samples at the coil's node with the shunt
 ---------------------------------------------------
 
-In that ``make signoff`` tt samples 6 and 13 of the threshold bench stopped with timestep too small
-at the coil's node, at 132.6 us in sample 6, as det was released on the falling ramp. The node
-held the 1 pF of winding capacitance between the coil's inductance and its 17 ohm, a 17 ps pole.
-Hand runs of both samples' decks finished with the shunt taken out, with a 20 ns step limit, or
-with the coil's resistance first and its inductance next to rf, so that the node inside the coil
-holds no capacitance, and all gave the same final codes (13 and 16) and trips within 1.2 uV of each other. Fix: the coil's
-resistance comes first and the 1 pF sits across the coil's ends. The three corners and the 20 tt
-samples then all finished (``signoff sim`` of threshold, this tree): 12.214, 13.952 and 10.654 mV,
-and 9.557 to 19.014 mV over the samples.
+In that ``make signoff`` (extracted core, merged, with the shunt) tt samples 6 and 13 of the
+threshold bench stopped with timestep too small at the coil's node, at 132.6 us in sample 6, as
+det was released on the falling ramp. Cause: the node between the coil's inductance and its
+17 ohm held the 1 pF of winding capacitance, a 17 ps pole, on which gear's steps failed once the
+shunt changed the step sequence. Hand runs of both samples' decks from that run finished with the
+shunt taken out, with a 20 ns step limit, or with the coil's resistance first and its inductance
+next to rf, so that the node inside the coil holds no capacitance, and all gave the same final
+codes (13 and 16) and trips within 1.2 uV of each other. Fix: the coil's resistance comes first
+and the 1 pF sits across the coil's ends. ``signoff sim`` of threshold at the three corners and
+over the 20 tt samples on the tree of commit 4d957a2 (extracted core) then finished in every run,
+with 12.214, 13.952 and 10.654 mV and 9.557 to 19.014 mV over the samples, the figures of the CI
+run of 4d957a2.
+
+Threshold replay wrote over the ngspice log
+-------------------------------------------
+
+In the threshold bench's run folder the ngspice log of the search was search.log, and the Icarus
+replay of rtl/sar.sv then wrote its own output to the same name, so a failed sample (ss_cold sample
+11 in the three-corner mismatch run below) kept no record of its sweep. Cause: both steps took
+the deck's name for their log. Fix: the replay writes replay.log and replay.vvp (commit 4d957a2).
+
+Planted ramp fault on a stale extraction
+----------------------------------------
+
+In the first ``signoff run signoff/core.toml`` with the merged netlist, the planted fault
+ramp_unit_length was not caught: its three core_delay runs gave no value, because the fault's
+build was ``make layout``, which left the copy's merged netlist from before the patch, and signoff
+found it unlike the patched schematic (50 against 51 sg13_lv_pmos). Cause: the merged netlist is
+made by ``make pex``, which the fault's build did not run. Fix: that fault's build is
+``make layout pex``; ``signoff run signoff/core.toml --only faults`` then caught both faults, and so
+did the CI run of 4d957a2. The via fault keeps ``make layout``, because ``signoff extract`` refuses
+a layout that LVS does not match, and LVS is the check that must catch it.
+
+Threshold bench over mismatch at ss_cold
+----------------------------------------
+
+``signoff sim`` of threshold at the three corners with 20 samples each, outside CI, on the tree of
+commit 4d957a2 (extracted core, merged), stopped ss_cold samples 11 and 19 with "the probe lifted
+det_p less than 27 mV above rest"; the other 18 gave 12.182 to 19.637 mV, and ff_hot 6.63 to
+14.673 mV. The specification sets its mismatch samples at typical, where all 20 finished. Cause not
+investigated (the sweep's record of sample 11 was lost, see the replay's log above), and no fix
+yet; it stands in the pending list (threshold_corners).
 
 Packet deck under mismatch stopped during the search
 ----------------------------------------------------
 
-After the merge, wake_0110 at ff_hot over two fixed-seed samples (``signoff sim`` with
-``--samples 2``, commit 4d957a2) woke in sample 1 (code 19, 8 det edges, the register right after
-every shift, margin 0.519 us), but sample 2 stopped with timestep too small (cause unrecorded) at
-48.6 us, during the search, and printed "cal_done never rose". This is the same kind of stop as the
-merged netlist's at 38.70 us before the shunt. Cause not yet found, and no fix yet: no row runs the
-packets over mismatch yet, and the packet rows over samples stand in the pending list
-(packet_mismatch).
+``signoff sim`` of wake_0110 at ff_hot with ``--samples 2`` on commit 4d957a2 (extracted core,
+merged) woke in sample 1 (code 19, 8 det edges, the register right after every shift, margin
+0.519 us), but sample 2 stopped with timestep too small (cause unrecorded) at 48.6 us, during the
+search, and printed "cal_done never rose". It is the same kind of stop as the merged netlist's at
+38.70 us before the shunt. Cause not yet found, and no fix yet: no row runs the packets over
+mismatch yet, and the packet rows over samples stand in the pending list (packet_mismatch).
+
+Packet runs tried for time and not kept
+---------------------------------------
+
+Hand runs of wake_0110's deck from the CI run of f5eecec at tt, with signoff's start-up file and
+the unmerged extraction: the host clock's edges at 10 ns instead of 2 ns printed "time reversal in
+Icarus Shim VPI" at 5.0 us and stopped with timestep too small at 53.3 us; the calibration at reltol 3e-4 took 759
+instead of 802 s in all, the same code and margin; the packet after cal_done at reltol 2e-4 took
+681 s with 23% fewer timepoints after cal_done, but moved the margin from 0.4221 to 0.4409 us. None was kept. These runs shared the machine four or five at a time, so their times compare only
+with each other.

@@ -99,7 +99,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The benches simulate the drawn core as Magic extracts it, with its exactly parallel fingers merged: `make pex` takes Magic's netlist of the core from `signoff extract layout/magic.toml core` (a configuration that names no netlist of the project's) and `daywur/parallel.py` writes every group of devices that share all their nodes, their model and every size as one instance with m, 156 instances for Magic's 393, with Magic's capacitors and resistors as they are. The configurations name the result as the core's `extracted` netlist, which `signoff run` compares with the schematic and with Magic's capacitance (pex, 2,075 fF). A merged instance is the same circuit at every corner; under mismatch the kit draws one width and length deviation for it, where its fingers drew one each (design failure notes). Every run also puts 1e14 ohm from every node to ground (`rshunt`, 12 fA at 1.2 V), without which the merged netlist stopped the packet calibration at tt.
+The benches simulate the drawn core as Magic extracts it, with its exactly parallel fingers merged: `make pex` takes Magic's netlist of the core from `signoff extract layout/magic.toml core` (a configuration that names no netlist of the project's) and `daywur/parallel.py` writes every group of devices that share all their nodes, their model and every size as one instance with m, 156 instances for Magic's 393 on the layout of commit 4d957a2, with Magic's capacitors and resistors as they are. The configurations name the result as the core's `extracted` netlist, which `signoff run` compares with the schematic and with Magic's capacitance (pex passed with 2,075 fF of wiring in the CI run of 4d957a2). A merged instance is the same circuit at every corner; under mismatch the kit draws one width and length deviation for it, where its fingers drew one each (design failure notes). Every run also puts 1e14 ohm from every node to ground (`rshunt`, 12 fA at 1.2 V), without which the merged netlist stopped the packet calibration at tt (hand run, design failure notes).
 
 The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, the calibration bench at reltol 1e-4 as the packets' calibration does, and every run sets `xtrtol=7`. The packet benches calibrate up to 61 us at the default chgtol of 10 fC, while the decoder is held in reset, then set the deck's own tolerances; once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The threshold rows are one run a sample that replays the search and sweeps det_p; its coil has its resistance first, so that no capacitance sits on the node inside it. The idle bench takes a 1 ns time step in the receiver's run. On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot. The 14 mV stretch packets run outside CI, in `make stretch`.
 
@@ -118,7 +118,7 @@ The CI run of commit 4d957a2 on a clean clone (`.ci/run` with HOME empty, on the
 | noise | 3 | 45 | 108 |
 | core's delay_line, with the planted ramp fault | 6 | 465 | 849 |
 
-The ten packet runs are 64% of the total, most of it the packet's 20 us of carrier. In a hand run of wake_0110's deck at tt (signoff's start-up file, the extracted core before the merge) the calibration up to cal_done at 64.5 us took 7,271 timepoints, the wait to the packet about 780, and the packet about 22,000.
+The ten packet runs are 64% of the total, most of it the packet's 20 us of carrier. In a hand run at tt of wake_0110's deck from the CI run of f5eecec (signoff's start-up file, Magic's extraction of the core before the merge) the calibration up to cal_done at 64.5 us took 7,271 timepoints, the wait to the packet about 780, and the packet about 22,000.
 
 ## Layout of the repository
 
