@@ -36,9 +36,11 @@ OUTPUT_X = 31.9
 
 # loads under the pair, then the output stage under its pmos mirror, so that out, which slews on
 # a few nA, and c stay a few um long
-DETECTOR_NMOS = ["xdet.xla1", "xdet.xla2", "xdet.xlb1", "xdet.xlb2",
-                 {"kind": "space", "x": OUTPUT_X}, "xdet.xoa1", "xdet.xin", "xdet.xinv.n", "xdet.xob1"]
-DETECTOR_PMOS = ["xdet.xmo1", "xdet.xip", "xdet.xinv.p", "xdet.xmc1"]
+DETECTOR_NMOS = (["xdet.xla1", "xdet.xla2", "xdet.xlb1", "xdet.xlb2", {"kind": "space", "x": OUTPUT_X}]
+                 + [f"xdet.xoa{i}" for i in range(1, 7)] + ["xdet.xka", "xdet.xin", "xdet.xinv.n", "xdet.xkb"]
+                 + [f"xdet.xob{i}" for i in range(1, 7)] + ["xdet.xcd1", "xdet.xcd2"])
+DETECTOR_PMOS = (["xdet.xmo1", "xdet.xmo2", "xdet.xmo3", "xdet.xip", "xdet.xinv.p", "xdet.xmc1", "xdet.xmc2",
+                  "xdet.xmc3", "xdet.xcb"])
 
 # The gap timer comes first, over its capacitor, then the ramp sources between reference units
 # with the pair, its cascodes and the second stage beside them, so that the nA nets stay short.
@@ -62,7 +64,7 @@ CAPS = ["xdly.xcg", "xdly.xc", "xdly.xcl"]
 # turned over, gate side up, so that out meets in one channel between the two detector rows,
 # and the ready buffer's first nmos so that started meets its gate above the bias nmos row and
 # stays out of the channel below, where nb's tracks run
-MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xinv.p", "xbias.xweak_n"]
+MIRRORED = ["xdet.xin", "xdet.xmo1", "xdet.xmo2", "xdet.xmo3", "xdet.xinv.p", "xbias.xweak_n"]
 
 # The output stage of the delay line faces the other way, so that trip meets its gates in the
 # channel of the comparator and dly stays out of it. The gap output's first pair does the same for gap_trip.
@@ -422,7 +424,7 @@ def floorplan(devices):
     # the start-up comparator beside its nmos, so that started stays short
     units = [by_name.pop(n) for n in
              ["xbias.xsense", "xbias.xinj", "xbias.xpn"] + [f"xbias.xpd{i}" for i in range(1, 7)]
-             + [f"xdet.xt{i}" for i in range(1, 10)]]
+             + [f"xdet.xt{i}" for i in range(1, 13)]]
     # The ready buffer's pmos sit over its nmos at the end of the bias nmos row, so that ready_n,
     # which follows the supply ramp, stays clear of started.
     buffer = [{"kind": "space", "x": BUFFER_X}, by_name.pop("xbias.xweak_p"), by_name.pop("xbias.xbuffer.p")]
@@ -449,8 +451,12 @@ def floorplan(devices):
     # The first and third pair rows are turned over, so that their drains meet those of the row between.
     detector_pmos = in_order([d for d in others if d["kind"] == "pmos"], DETECTOR_PMOS)
     tails, bias_units = units[9:], units[:9]
-    pair_rows = [[dict(d, mirror=r != 1) for d in quad[r] + tails[3 * r:3 * r + 3]] for r in range(3)]
-    left = [pair_rows[0] + detector_pmos, pair_rows[1], pair_rows[2], []]
+        # the first row also holds the output mirrors, so it takes fewer tail units
+    shares = [tails[:2], tails[2:7], tails[7:]]
+    pair_rows = [[dict(d, mirror=r != 1) for d in quad[r] + shares[r]] for r in range(3)]
+    cascode_bias = [d for d in detector_pmos if d["name"] == "xdet.xcb"]
+    output_pmos = [d for d in detector_pmos if d["name"] != "xdet.xcb"]
+    left = [pair_rows[0] + output_pmos, pair_rows[1], pair_rows[2], cascode_bias]
     right = [bias_units[:3] + buffer] + [bias_units[3 + 2 * r:5 + 2 * r] for r in range(3)]
     pmos_rows = [left[r] + [{"kind": "space", "x": DAC_X}] + dac[r] + right[r] for r in range(4)]
     return [
