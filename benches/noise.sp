@@ -31,8 +31,9 @@ xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
 * KLU gives wrong noise, so the sparse solver is named
 .option sparse
 
-* held trials, stopped long before the end
-.tran 20n 5m 0 1u
+* Held trials, stopped long before the end. Steps are at most 100 ns, because with 1 us the run
+* stopped at a code change with timestep too small at the coil (ff_hot, 0.3 pF on det_n).
+.tran 20n 5m 0 100n
 .control
 * The operating point is a 200 us transient at full supply from an empty circuit, because Newton,
 * gmin and source stepping find none on the extracted core at ss_cold and ff_hot. The default
