@@ -42,7 +42,7 @@ $(SAR)/sar.vvp: rtl/sar.sv
 check: build layout pex test signoff pending
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 signoff:
 	@status=0; \

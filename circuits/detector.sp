@@ -57,8 +57,9 @@ xmo1 out c vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmo2 out c vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmo3 out c vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* cascode bias, one unit into two minimum-length diodes. Their pocket implant holds cas near
-* 0.3 V at ff_hot, where long lv nmos diodes sit near 60 mV and starved the cascodes.
+* cascode bias, one unit into two minimum-length diodes. Their pocket implant holds cas at
+* 0.31 V at ff_hot (0.53 V at tt, 0.74 V at ss_cold), where two long lv nmos diodes sat near
+* 0.12 V and starved the cascodes.
 xcb cas pb vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcd1 cas cas mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcd2 mid mid vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -67,6 +68,11 @@ xcd2 mid mid vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xip outb out vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xin outb out vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xinv det outb vdd vss sg13g2_inv_1
+
+* det_n filter. det's edge couples into det_n through the wiring, and on the drawn core 0.35 fF
+* of it kicked det_n by about 10 mV (3 steps) against a falling out, which then chattered.
+* With 0.3 pF the kick is about 1 mV and det_n's time constant with the dac's resistor 0.3 us.
+xcn det_n vss cap_cmim w=14u l=14u
 
 xw1 det_p vss cparasitic c=3f
 xw2 det_n vss cparasitic c=3f

@@ -37,10 +37,10 @@ OUTPUT_X = 31.9
 # loads under the pair, then the output stage under its pmos mirror, so that out, which slews on
 # a few nA, and c stay a few um long
 DETECTOR_NMOS = (["xdet.xla1", "xdet.xla2", "xdet.xlb1", "xdet.xlb2", {"kind": "space", "x": OUTPUT_X}]
-                 + [f"xdet.xoa{i}" for i in range(1, 7)] + ["xdet.xka", "xdet.xin", "xdet.xinv.n", "xdet.xkb"]
-                 + [f"xdet.xob{i}" for i in range(1, 7)] + ["xdet.xcd1", "xdet.xcd2"])
-DETECTOR_PMOS = (["xdet.xmo1", "xdet.xmo2", "xdet.xmo3", "xdet.xip", "xdet.xinv.p", "xdet.xmc1", "xdet.xmc2",
-                  "xdet.xmc3", "xdet.xcb"])
+                 + [f"xdet.xob{i}" for i in range(1, 7)] + ["xdet.xkb", "xdet.xcd1", "xdet.xcd2", "xdet.xka"]
+                 + [f"xdet.xoa{i}" for i in range(1, 7)] + ["xdet.xin", "xdet.xinv.n"])
+DETECTOR_PMOS = (["xdet.xmc1", "xdet.xmc2", "xdet.xmc3", "xdet.xmo1", "xdet.xmo2", "xdet.xmo3", "xdet.xip",
+                  "xdet.xinv.p", "xdet.xcb"])
 
 # The gap timer comes first, over its capacitor, then the ramp sources between reference units
 # with the pair, its cascodes and the second stage beside them, so that the nA nets stay short.
@@ -77,7 +77,8 @@ RAMP_GATES = ["xdly.xca"]
 QUIET = {"xdly.bias_local", "xdly.ramp", "xdly.vref", "xdly.gap_ramp", "xdly.trip", "xdly.compare_a",
          "xdly.compare_b", "xdly.compare_tail", "xdly.ramp_tail", "xdly.gap_trip", "xdly.gap_compare_a",
          "xdly.gap_compare_b", "xdly.gap_compare_tail", "xdet.a", "xdet.b", "xdet.c", "xdet.out", "xdet.tail",
-         "det_p", "det_n", "xbias.started", "xbias.ready_n", "xbias.nb", "xbias.rs"}
+         "det_p", "det_n", "xbias.started", "xbias.ready_n", "xbias.nb", "xbias.rs", "det", "xdet.outb",
+         "xdet.ka", "xdet.kb", "xdet.cas"}
 
 # first served with a single track where a net meets a channel from both sides
 SHARED = ["xdet.out", "xdet.a", "xdet.b", "xdet.tail", "xdet.c", "xdly.trip", "xdly.compare_b", "xdly.compare_a",

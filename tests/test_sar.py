@@ -83,3 +83,33 @@ def test_only_the_synchroniser_reads_det(tmp_path):
     readers = [(cell["type"], pin) for cell in module["cells"].values()
                for pin, bits in cell["connections"].items() if det in bits]
     assert readers == [("sg13g2_dfrbpq_1", "D")]
+
+
+HYSTERESIS_BENCH = ROOT / "benches" / "logic" / "sar_hysteresis_tb.sv"
+
+
+def search_with_band(folder, tenths):
+    image = folder / "sar_hysteresis_tb.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(HYSTERESIS_BENCH), str(RTL)],
+                   check=True, capture_output=True, text=True, timeout=120)
+    result = subprocess.run([tool("vvp"), "-n", str(image), f"+band_tenths={tenths}"],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (\d+)$", result.stdout)}
+    assert set(figures) == {"band_tenths", "positions", "cal_fail", "code_off"}, result.stdout
+    assert figures["band_tenths"] == tenths and figures["positions"] == 250, result.stdout
+    return figures
+
+
+def test_search_without_hysteresis_lands_on_its_code(tmp_path):
+    figures = search_with_band(tmp_path, 0)
+    assert figures["cal_fail"] == 0 and figures["code_off"] == 0
+
+
+# The re-test at result - 1 and result + 2 tolerates less than a step of hysteresis. Both bands are
+# printed for the record (pytest -s), not judged.
+@pytest.mark.parametrize("tenths", [5, 13])
+def test_search_with_hysteresis_is_printed(tmp_path, tenths):
+    figures = search_with_band(tmp_path, tenths)
+    print(f"hysteresis {tenths / 10} steps: of {figures['positions']} trip positions, "
+          f"cal_fail in {figures['cal_fail']}, final code off its trip + 4 in {figures['code_off']}")
