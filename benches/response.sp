@@ -23,12 +23,12 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-* probe into det_p with 50 ns edges: the control script sets the level it leaves, the level it goes
+* probe into det_p with 100 ns edges: the control script sets the level it leaves, the level it goes
 * to and the start of the edge in us
 vfrom from 0 dc 0
 vto to 0 dc 0
 vstart start 0 dc 1e6
-bprobe probe 0 v = v(from) + (v(to) - v(from))*max(0, min(1, (time - v(start)*1e-6)/50n))
+bprobe probe 0 v = v(from) + (v(to) - v(from))*max(0, min(1, (time - v(start)*1e-6)/100n))
 rprobe probe det_p 10k
 
 * the core with the delay line on det. The decoder is left off, because with its cells on det
@@ -36,13 +36,13 @@ rprobe probe det_p 10k
 xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
 
 .option reltol=1e-4 chgtol=1e-16 method=gear
-.tran 10n 2000u 0 50n
+.tran 10n 2000u 0 100n
 .save v(det) v(det_p) v(xcore.det_n) v(vdd)
 .control
 * The operating point is a 200 us transient at full supply from an empty circuit, because Newton,
 * gmin and source stepping find none on the extracted core.
 optran 0 0 0 100n 200u 0
-let hold = 12u
+let hold = 8u
 let now = 0
 stop when time = 10u
 run
@@ -103,7 +103,7 @@ if step lt 0.5m
   quit 1
 end
 
-* static trip at the final code, by bisection on the probe's level, each held 6 us, from below
+* static trip at the final code, by bisection on the probe's level, each held 5 us, from below
 * for the rising trip and from above for the falling one. The trip is read on det_p itself,
 * because after a high level the ladder's capacitors hold det_p above the probe for a while.
 let trips = vector(2)
@@ -115,7 +115,7 @@ while direction lt 2
   let below_p = 0
   let above_p = 16*step
   let count = 0
-  while count lt 7
+  while count lt 6
     let level = (below + above)/2
     let start_level = 0
     if direction eq 1
@@ -129,7 +129,7 @@ while direction lt 2
     let edge_us = now*1e6 + 0.1
     alter vto dc = $&level
     alter vstart dc = $&edge_us
-    let now = now + 6u
+    let now = now + 5u
     stop when time = $&now
     resume
     if time[length(time)-1] lt now - 1n
@@ -156,7 +156,7 @@ let falling_mv = trips_p[1]*1e3
 echo "trip_rising_mv = $&rising_mv"
 echo "trip_falling_mv = $&falling_mv"
 
-* steps across the trip, held 6 us each way
+* steps across the trip, held 5 us each way, each delay taken from the middle of the edge
 let overdrive = vector(2)
 let overdrive[0] = 4
 let overdrive[1] = 1
@@ -168,30 +168,30 @@ while index lt 2
   let high = trips[0] + n*step
   alter vfrom dc = $&low
   alter vto dc = $&low
-  let now = now + 6u
+  let now = now + 5u
   stop when time = $&now
   resume
   let edge = now + 0.1u
   let edge_us = edge*1e6
   alter vto dc = $&high
   alter vstart dc = $&edge_us
-  let now = now + 6u
+  let now = now + 5u
   stop when time = $&now
   resume
   let det_rise_at = -1
-  let after_edge = edge + 25n
+  let after_edge = edge + 50n
   meas tran det_rise_at when v(det)=$&half rise=1 from=$&after_edge
   if det_rise_at lt 0
     echo "det did not rise at $&n steps"
     quit 1
   end
-  let delays[2*index] = det_rise_at - edge
+  let delays[2*index] = det_rise_at - after_edge
   alter vfrom dc = $&high
   let edge = now + 0.1u
   let edge_us = edge*1e6
   alter vto dc = $&low
   alter vstart dc = $&edge_us
-  let now = now + 6u
+  let now = now + 5u
   stop when time = $&now
   resume
   if time[length(time)-1] lt now - 1n
@@ -199,13 +199,13 @@ while index lt 2
     quit 1
   end
   let det_fall_at = -1
-  let after_edge = edge + 25n
+  let after_edge = edge + 50n
   meas tran det_fall_at when v(det)=$&half fall=1 from=$&after_edge
   if det_fall_at lt 0
     echo "det did not fall at $&n steps"
     quit 1
   end
-  let delays[2*index+1] = det_fall_at - edge
+  let delays[2*index+1] = det_fall_at - after_edge
   let index = index + 1
 end
 let rise4_us = delays[0]*1e6
