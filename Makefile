@@ -9,7 +9,7 @@ SAR := build/sar
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKETS := wake_0110 wake_0111 wake_1110 wake_0100 decoder
 
-.PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings stretch layout pex clean
+.PHONY: all build tables sar check test signoff pending blocks strong-field corners crossings stretch mismatch layout pex clean
 
 all: build layout pex
 	signoff sim signoff/daywur.toml wake_0110 --corner tt
@@ -87,6 +87,25 @@ stretch: build layout pex
 	    --out build/signoff/stretch-$$bench > build/stretch/$$bench.log 2>&1 & \
 	done; wait
 	@cat build/stretch/*.log
+
+# Ten mismatch samples of the matching packet and of ID 0111 at the three corners, the delay line
+# over 20 samples at ss_cold and ff_hot, and the matching packet 2 us after the nominal cal_done of
+# each corner (64.5, 67.5 and 63.5 us), outside CI, recorded in doc/mismatch.rst
+EARLY := tt:66.5e-6 ss_cold:69.5e-6 ff_hot:65.5e-6
+
+mismatch: build layout pex
+	@mkdir -p build/mismatch
+	@for bench in wake_0110 wake_0111; do \
+	  signoff sim signoff/daywur.toml $$bench --corner tt,ss_cold,ff_hot --samples 10 -j 6 \
+	    --out build/signoff/mismatch-$$bench > build/mismatch/$$bench.log 2>&1; \
+	done
+	@signoff sim signoff/daywur.toml delay_line --corner ss_cold,ff_hot --samples 20 -j 6 \
+	  --out build/signoff/mismatch-delay_line > build/mismatch/delay_line.log 2>&1
+	@for pair in $(EARLY); do \
+	  signoff sim signoff/daywur.toml wake_early_0110 --corner $${pair%%:*} --at early_start=$${pair#*:} \
+	    --out build/signoff/mismatch-early-$${pair%%:*} > build/mismatch/early_$${pair%%:*}.log 2>&1 & \
+	done; wait
+	@cat build/mismatch/*.log
 
 # each block's shortest bench at the crossings, benches side by side and corners in turn,
 # because two runs of one bench share signoff's run folder

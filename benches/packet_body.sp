@@ -25,12 +25,12 @@ xpin_id0 id0 0 cparasitic c=10f
 rclear clear 0 1k
 xpin_clear clear 0 cparasitic c=10f
 
-* bursts of 4 us for a one and 1 us for a zero, 1 us apart, from 112 us: the specification allows
-* calibration to end 100 us after the supply crosses 1.08 V, 110 us at the lowest supply, which a
-* repeated search can reach
+* bursts of 4 us for a one and 1 us for a zero, 1 us apart, from packet_start. The packet decks
+* start at 112 us: the specification allows calibration to end 100 us after the supply crosses
+* 1.08 V, 110 us at the lowest supply, which a repeated search can reach.
 .param l7={1u+3u*b7} l6={1u+3u*b6} l5={1u+3u*b5} l4={1u+3u*b4}
 .param l3={1u+3u*b3} l2={1u+3u*b2} l1={1u+3u*b1} l0={1u+3u*b0}
-.param s7=112u s6={s7+l7+1u} s5={s6+l6+1u} s4={s5+l5+1u}
+.param s7={packet_start} s6={s7+l7+1u} s5={s6+l6+1u} s4={s5+l5+1u}
 .param s3={s4+l4+1u} s2={s3+l3+1u} s1={s2+l2+1u} s0={s1+l1+1u}
 .param stop={s0+l0+2u} edge=25n
 .csparam b7={b7} b6={b6} b5={b5} b4={b4} b3={b3} b2={b2} b1={b1} b0={b0}
@@ -68,8 +68,10 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .save v(xrx.xdec.bit3) v(xrx.xdec.bit2) v(xrx.xdec.bit1) v(xrx.xdec.bit0)
 .control
 * The decoder is held in reset and the SAR runs in Icarus until the trim (61.5 us at the earliest,
-* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge.
-option chgtol=1e-14
+* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge. At reltol
+* 1e-4 tt mismatch sample 2 stopped with timestep too small at 45.2 us during the search, with no
+* node named; 3e-5 ran it through.
+option chgtol=1e-14 reltol=3e-5
 stop when time = 61u
 run
 option reltol=1e-4 chgtol=1e-16
