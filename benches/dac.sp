@@ -1,7 +1,7 @@
 threshold dac, det_n at every code with the detector attached, and its settling in the search
 vdd vdd 0 {vdd}
 * the core with det_p at ground; det_n is the core's node between the dac and the detector
-xcore 0 code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
+xcore 0 code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
 
 * code from the control script, each bit through the source resistance of a cell output
 vcode code 0 dc 0
@@ -16,7 +16,12 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 
-.tran 10n 800u 0 100n
+* dec_rst_n low, as in the sar's search, until the control script releases the dumps
+vgate gate 0 dc 0
+brelease release 0 v = {vdd}*v(gate)
+rrelease release dec_rst_n 1k
+
+.tran 10n 1040u 0 100n
 .save v(xcore.det_n)
 .control
 * The operating point is a 200 us transient at full supply from an empty circuit, because Newton,
@@ -87,5 +92,56 @@ while index lt length(trials)
 end
 let settle_steps = worst
 echo "settle_steps = $&settle_steps"
+
+* release of the dumps one clock after the trim, at the final codes of the three corners. det_n's
+* level 40 us after the release is the reference, because the off groups then float and leak.
+* A packet can start 3 us after the release.
+let peak = 0
+let late = 0
+let settle = 0
+foreach final 14 15 19
+  alter vcode dc = $final
+  let finish = finish + 20u
+  stop when time = $&finish
+  resume
+  let released = finish
+  alter vgate dc = 1
+  let finish = finish + 40u
+  stop when time = $&finish
+  resume
+  let before = finish - 100n
+  meas tran reference find v(xcore.det_n) at=$&before
+  let packet = released + 3u
+  meas tran highest max v(xcore.det_n) from=$&released to=$&finish
+  meas tran lowest min v(xcore.det_n) from=$&released to=$&finish
+  meas tran highest_late max v(xcore.det_n) from=$&packet to=$&finish
+  meas tran lowest_late min v(xcore.det_n) from=$&packet to=$&finish
+  let excursion = max(highest - reference, reference - lowest)/step_mean
+  let excursion_late = max(highest_late - reference, reference - lowest_late)/step_mean
+  let outside = (time ge released)*(abs(v(xcore.det_n) - reference) gt 0.25*step_mean)
+  let last = vecmax(outside*vector(length(time)))
+  let back_us = (time[$&last] - released)*1e6
+  let shift = (reference - level[$final])/step_mean
+  echo "release at $final: $&excursion steps at most, $&excursion_late from 3 us on, within a quarter step after $&back_us us, level moved $&shift steps"
+  if excursion gt peak
+    let peak = excursion
+  end
+  if excursion_late gt late
+    let late = excursion_late
+  end
+  if back_us gt settle
+    let settle = back_us
+  end
+  alter vgate dc = 0
+  let finish = finish + 20u
+  stop when time = $&finish
+  resume
+end
+let release_steps = peak
+let release_late_steps = late
+let release_settle_us = settle
+echo "release_steps = $&release_steps"
+echo "release_late_steps = $&release_late_steps"
+echo "release_settle_us = $&release_settle_us"
 .endc
 .end

@@ -16,9 +16,13 @@ rc2 code2 0 1k
 rc1 code1 vdd 1k
 rc0 code0 0 1k
 
+* dec_rst_n rises 3 us before the first burst, the earliest a packet can follow it
+vrelease release 0 pwl(0 0 52u 0 52.002u {vdd})
+rrelease release dec_rst_n 1k
+
 * the core on its own supply, schematic or extracted
 vcore vdd core_vdd 0
-xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready core_vdd 0 core
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready core_vdd 0 core
 xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
 
 .control

@@ -17,7 +17,8 @@ rc3 code3 vdd 1k
 rc2 code2 vdd 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
-xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
+rrelease dec_rst_n vdd 1k
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
 * The decoder is left off: with its cells on det the transient operating point stopped with
 * timestep too small on the extracted core. Its gates load det, dly and gap only, which sit
 * behind the detector's preamp, whose differential output is the noise node.

@@ -8,13 +8,14 @@ vstop stop 0 {stop}
 * thermal voltage at the run's temperature, for the diode margin
 bthermal thermal 0 v={8.617333e-5*(temper+273.15)}
 
-* the core as loaded in the receiver, code 12
+* the core as loaded in the receiver, code 12, with the sar in reset
 rc4 code4 0 1k
 rc3 code3 vdd 1k
 rc2 code2 vdd 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
-xcore 0 code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
+rrelease dec_rst_n 0 1k
+xcore 0 code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
 xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder
 
 * one unit mirrored out of pb into a load like the dac's

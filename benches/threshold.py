@@ -20,6 +20,7 @@ from daywur import spice, threshold  # noqa: E402
 TRIAL_US = 4.0
 SAMPLE_US = 3.5
 TRIM_US = 1.0
+RELEASE_US = 1.0
 HOLD_US = 4.0
 PROBE_MV = 31.0
 PROBE_OHM = 10e3
@@ -75,8 +76,13 @@ def deck(vdd):
         f"bprobe probe 0 v = v(rest) + {PROBE_MV:g}m*max(0, min({ramp}, 2 - {ramp}))",
         f"rprobe probe det_p {PROBE_OHM:g}",
         "",
+        "* dec_rst_n low through the search, raised by the control script one clock after the trim",
+        "vgate gate 0 dc 0",
+        "brelease release 0 v = {vdd}*v(gate)",
+        "rrelease release dec_rst_n 1k",
+        "",
         "* the core, with the delay line on det as in the receiver",
-        "xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core",
+        "xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core",
         "",
         f".tran 20n {stop:g}u 0 100n",
         ".save v(det) v(xcore.det_n) v(det_p) v(code)",
@@ -165,6 +171,10 @@ def deck(vdd):
         "resume",
         "alter vcode dc = $&setting",
         "echo search $&setting $&cal_fail",
+        f"let armed = trim + {RELEASE_US:g}u",
+        "stop when time = $&armed",
+        "resume",
+        "alter vgate dc = 1",
         "",
         "* det_p lifted and lowered slowly from its rest at the final code",
         f"let sweep = trim + {HOLD_US:g}u",

@@ -19,7 +19,7 @@ LAYER = {
     "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
     "m4_pin": (50, 2), "m4_text": (50, 25),
 }
-PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
+PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "dec_rst_n", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
 
 GRID = 0.005
 PAD = 0.31
@@ -29,6 +29,7 @@ DEVICE_GAP = 1.0
 TAP_EVERY = 18.0
 RESISTOR_HEIGHT = 70.0
 DAC_X = 60.0
+DAC_GATES_X = 138.0
 READY_X = 150.0
 BUFFER_X = 200.0
 GAP_END = 94.0
@@ -432,6 +433,8 @@ def floorplan(devices):
     # the bias resistor and started's capacitor are turned over under the bias nmos row
     bias_bottom = [dict(by_name.pop("xbias.xr"), flip=True), {"kind": "space", "x": READY_X},
                    dict(by_name.pop("xbias.xcr"), flip=True)]
+    # the dac's gate pmos and release capacitors close the top pmos row, over the switch row
+    dac_pmos = [by_name.pop(n) for n in [n for n, d in by_name.items() if n.startswith("xdac.") and d["kind"] == "pmos"]]
     rest = list(by_name.values())
     delay = [d for d in rest if d["name"].startswith("xdly.")]
     others = [d for d in rest if not d["name"].startswith("xdly.")]
@@ -439,6 +442,8 @@ def floorplan(devices):
     # the dac switches get a short row of their own over the array, so that s0 to s4 stay out of the delay line
     switches = [d for d in others if d["name"].startswith("xdac.") and d["kind"] == "nmos"]
     switch_row = [{"kind": "space", "x": DAC_X + 22}] + in_order(switches, [f"xdac.xs{bit}" for bit in (4, 3, 2, 0, 1)])
+    # the dac's gate nmos under their pmos, clear of the array's drain pins
+    switch_row = switch_row[:6] + [{"kind": "space", "x": DAC_GATES_X}] + switch_row[6:]
 
     # The ramp source sits between the reference units with the pair's ramp side beside it, and the
     # logic that drives the ramp switch comes first, so that ramp and ramp_tail stay short.
@@ -452,6 +457,7 @@ def floorplan(devices):
     pair_rows = [[dict(d, mirror=r != 1) for d in quad[r] + tails[3 * r:3 * r + 3]] for r in range(3)]
     left = [pair_rows[0] + detector_pmos, pair_rows[1], pair_rows[2], []]
     right = [bias_units[:3] + buffer] + [bias_units[3 + 2 * r:5 + 2 * r] for r in range(3)]
+    right[3] = right[3] + dac_pmos
     pmos_rows = [left[r] + [{"kind": "space", "x": DAC_X}] + dac[r] + right[r] for r in range(4)]
     return [
         bias_bottom,
