@@ -82,9 +82,10 @@ xd4 s4 dump4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 * inverter on each drain pulls a capacitor from pb down at the same moment, so the two charges
 * cancel before pb can move. The pull-ups then hold the off drains at vdd at idle with no current.
 * The capacitor is a short pmos with source and drain on the inverter output, so that its
-* overlaps track the units' gate-drain capacitance over the corners, 0.54u a unit, plus the
-* drain's extracted wiring to pb less the inverter output's. Long capacitors would load pb like
-* the reservoir that slowed start-up.
+* overlaps track the units' gate-drain capacitance over the corners. It is 8% over the drain's
+* coupling to pb (0.5 fF a unit, plus the drain's extracted wiring to pb less the inverter
+* output's), which left det_n closest to its level 3 us after the release. Long capacitors would
+* load pb like the reservoir that slowed start-up.
 xcp released_n dec_rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcn released_n dec_rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xup pull_supply released_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -92,23 +93,23 @@ xun pull_supply released_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0
 xu0 s0 code0 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp0 fall0 s0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn0 fall0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc0 fall0 pb fall0 vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 as=0.884p ad=0.884p ps=6.56u pd=6.56u
+xfc0 fall0 pb fall0 vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.952p ps=6.96u pd=6.96u
 xu1 s1 code1 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp1 fall1 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn1 fall1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc1 fall1 pb fall1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=3 as=1.19p ad=1.19p ps=9.04u pd=9.04u
+xfc1 fall1 pb fall1 vdd sg13_lv_pmos w=3.78u l=0.13u ng=3 as=1.29p ad=1.29p ps=9.6u pd=9.6u
 xu2 s2 code2 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp2 fall2 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn2 fall2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc2 fall2 pb fall2 vdd sg13_lv_pmos w=4.1u l=0.13u ng=4 as=1.39p ad=1.39p ps=10.9u pd=10.9u
+xfc2 fall2 pb fall2 vdd sg13_lv_pmos w=4.44u l=0.13u ng=4 as=1.51p ad=1.51p ps=11.6u pd=11.6u
 xu3 s3 code3 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp3 fall3 s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn3 fall3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=6.8u l=0.13u ng=6 as=2.31p ad=2.31p ps=17.7u pd=17.7u
+xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=7.32u l=0.13u ng=6 as=2.49p ad=2.49p ps=18.7u pd=18.7u
 xu4 s4 code4 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp4 fall4 s4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn4 fall4 s4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc4 fall4 pb fall4 vdd sg13_lv_pmos w=12.1u l=0.13u ng=11 as=4.11p ad=4.11p ps=31.7u pd=31.7u
+xfc4 fall4 pb fall4 vdd sg13_lv_pmos w=13.09u l=0.13u ng=11 as=4.45p ad=4.45p ps=33.7u pd=33.7u
 
 * reference resistor, 0.87 Mohm for 3.0 mV a step at typical, rhigh so the step follows rhigh over rppd
 xr det_n vss vss rhigh w=0.5u l=270u
