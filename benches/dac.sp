@@ -94,8 +94,8 @@ let settle_steps = worst
 echo "settle_steps = $&settle_steps"
 
 * release of the dumps one clock after the trim, at the final codes of the three corners. det_n's
-* level 40 us after the release is the reference, because the off groups then float and leak.
-* A packet can start 3 us after the release.
+* level 40 us after the release is the reference, because the off switches then leak from drains at
+* vdd. A packet can start 3 us after the release.
 let peak = 0
 let late = 0
 let settle = 0
@@ -110,7 +110,12 @@ foreach final 14 15 19
   stop when time = $&finish
   resume
   let before = finish - 100n
+  let reference = -1
   meas tran reference find v(xcore.det_n) at=$&before
+  if reference lt 0
+    echo "release at $final not measured"
+    quit 1
+  end
   let packet = released + 3u
   meas tran highest max v(xcore.det_n) from=$&released to=$&finish
   meas tran lowest min v(xcore.det_n) from=$&released to=$&finish
