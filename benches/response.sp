@@ -33,7 +33,9 @@ rprobe probe det_p 10k
 
 * the core with the delay line on det. The decoder is left off, because with its cells on det
 * the transient operating point stopped with timestep too small on the extracted core.
-xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
+vrelease release 0 dc 0
+rrelease release dec_rst_n 1k
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
 
 .option reltol=1e-4 chgtol=1e-16 method=gear
 .tran 10n 2000u 0 100n
@@ -49,7 +51,8 @@ run
 let now = 10u
 let half = v(vdd)[length(time)-1]/2
 
-* search with det_p at rest, each code held until det_n has settled
+* search with det_p at rest and the dac's off groups held, as in calibration, each code held
+* until det_n has settled
 let result = 0
 let bit = 16
 while bit ge 1
@@ -79,6 +82,10 @@ if result lt 1
 end
 echo "result = $&result"
 echo "final_code = $&final"
+
+* decoder released, as after the trim
+let supply = 2*half
+alter vrelease dc = $&supply
 
 * the mean step around the trim, from det_n settled at the result and at the final code
 alter vcode dc = $&result
