@@ -69,19 +69,42 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .control
 * The decoder is held in reset and the SAR runs in Icarus until the trim (61.5 us at the earliest,
 * ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge.
+* Every run and resume is checked against the time it should have reached, and the deck quits on
+* a shortfall. A transient that stopped with timestep too small and then went on to resume with
+* d_cosim attached hung until the bench's time limit.
 option chgtol=1e-14
 stop when time = 61u
 run
+let reached = time[length(time)-1]
+if reached lt 61u - 1n
+  let reached_us = reached*1e6
+  echo "the transient stopped at $&reached_us us, short of 61 us"
+  quit 1
+end
 option reltol=1e-4 chgtol=1e-16
 
 * The host stops its clock once cal_done is high: the source is held high from there on. Left
 * running to the packet, its edges took about 110 steps a microsecond from cal_done to the packet.
 stop when v(cal_done) > 0.9
 resume
+let reached = time[length(time)-1]
+let cal_done_now = v(cal_done)[length(time)-1]
+if reached lt stop - 1n and cal_done_now le 0.9
+  let reached_us = reached*1e6
+  echo "the transient stopped at $&reached_us us, before cal_done rose"
+  quit 1
+end
 delete all
 let vdd_now = v(vdd)[length(v(vdd))-1]
 alter @vclock[pulse] = [ $&vdd_now 0 0.5u 2n 2n 498n 1 ]
 resume
+let reached = time[length(time)-1]
+if reached lt stop - 1n
+  let reached_us = reached*1e6
+  let stop_us = stop*1e6
+  echo "the transient stopped at $&reached_us us, short of $&stop_us us"
+  quit 1
+end
 let half = v(vdd)[length(v(vdd))-1]/2
 let packet = s7 - 1u
 
