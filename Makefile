@@ -90,7 +90,8 @@ stretch: build layout pex
 
 # each block's shortest bench at the crossings, benches side by side and corners in turn,
 # because two runs of one bench share signoff's run folder
-CROSSINGS := ss_cold_high ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
+CROSSINGS := ss_cold_high ff_hot_low ss_cold_fast_passives ff_hot_slow_passives ff_cold_high \
+  ss_hot_low
 CROSSING_BENCHES := rectifier clamp startup dac delay_line threshold decoder
 
 crossings: build
