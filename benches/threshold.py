@@ -1,5 +1,6 @@
 """Threshold after trim: the SAR's search replayed on the transistors at its own timing, then the
-trip of the final code by a slow sweep of det_p, in one run of each corner and mismatch sample.
+trip of the final code by a slow sweep of det_p, and the static trip code by slow code steps with
+det_p at rest, in one run of each corner and mismatch sample.
 
 Run by signoff as a command bench. The codes of the run follow the SAR's rules in the control
 script, and rtl/sar.sv in Icarus then gets det as the run sampled it in each trial: its codes, final
@@ -21,11 +22,14 @@ TRIAL_US = 4.0
 SAMPLE_US = 3.5
 TRIM_US = 1.0
 HOLD_US = 4.0
-PROBE_MV = 31.0
+PROBE_MV = 40.0
 PROBE_OHM = 10e3
-RAMP_US = 62.0
+RAMP_US = 80.0
 LIFT_MV = 27.0
 MAX_TRIALS = 14
+CODE_HOLD_US = 30.0
+MAX_STEPS = 2 * threshold.CODES
+TRIM_STEPS = 4
 
 # The supply is full from the start. Newton, gmin and source stepping find no operating point on the
 # extracted core, and ngspice's default 10 us transient left vref unsettled, so a 200 us one stands
@@ -36,7 +40,7 @@ OPERATING_POINT = "optran 0 0 0 100n 200u 0"
 def deck(vdd):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    stop = TRIAL_US * (MAX_TRIALS + 1) + TRIM_US + HOLD_US + 2 * RAMP_US
+    stop = TRIAL_US * (MAX_TRIALS + 1) + TRIM_US + HOLD_US + 2 * RAMP_US + CODE_HOLD_US * (MAX_STEPS + 1)
     ramp = f"(time - v(start)*1e-6)/{RAMP_US:g}u"
     lines = [
         "threshold search replayed at the sar's timing, then det_p swept at the final code",
@@ -69,7 +73,10 @@ def deck(vdd):
         "",
         "* probe at det_p's rest until the sweep, whose start the control script sets",
         "* A voltage ramp, because the ladder's reverse current under mismatch held a current probe",
-        "* under 27 mV in some samples.",
+        "* under 27 mV in some samples. The ladder still loads det_p with 39 to 53 kohm at 30 mV in",
+        "* some ss_cold samples, so the ramp reaches 40 mV at 0.5 mV/us, because 31 mV through",
+        "* 10 kohm lifted det_p less than 27 mV there. A 1 kohm probe stopped another ss_cold",
+        "* sample with timestep too small at det's release.",
         "vrest rest 0 dc 0",
         "vstart start 0 dc 1e6",
         f"bprobe probe 0 v = v(rest) + {PROBE_MV:g}m*max(0, min({ramp}, 2 - {ramp}))",
@@ -79,7 +86,7 @@ def deck(vdd):
         "xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core",
         "",
         f".tran 20n {stop:g}u 0 100n",
-        ".save v(det) v(xcore.det_n) v(det_p) v(code)",
+        ".save v(det) v(xcore.det_n) v(det_p) v(code) v(probe)",
         ".control",
         "set num_threads=1",
         OPERATING_POINT,
@@ -110,8 +117,14 @@ def deck(vdd):
         "  stop when time = $&finish",
         "  resume",
         f"  let when = finish - {TRIAL_US - SAMPLE_US:g}u",
+        "  let sampled = -1e3",
+        "  let sampled_n = -1e3",
         "  meas tran sampled find v(det) at=$&when",
         "  meas tran sampled_n find v(xcore.det_n) at=$&when",
+        "  if sampled lt -1 or sampled_n lt -1",
+        "    echo \"det not read in trial $&k\"",
+        "    quit 1",
+        "  end",
         "  let high = sampled gt half",
         "  echo trial $&k $&setting $&sampled $&sampled_n",
         "  if state eq 1",
@@ -178,15 +191,89 @@ def deck(vdd):
         f"let last = sweep + {2 * RAMP_US:g}u",
         "stop when time = $&last",
         "resume",
+        "let now = length(time) - 1",
+        "if time[now] lt last - 1n",
+        "  echo \"the transient stopped short of the end of the sweep\"",
+        "  quit 1",
+        "end",
         "let before = sweep - 100n",
+        f"let top_time = sweep + {RAMP_US:g}u",
+        "let reference = -1e3",
+        "let top = -1e3",
+        "let probe_top = -1e3",
+        "let trip = -1",
+        "let release = -1",
         "meas tran reference find v(xcore.det_n) at=$&before",
         "meas tran top max v(det_p) from=$&sweep",
+        "meas tran probe_top find v(probe) at=$&top_time",
         "meas tran trip when v(det)=$&half rise=1 from=$&sweep",
-        "meas tran release when v(det)=$&half fall=1 from=$&trip",
+        "if trip lt sweep or trip gt top_time",
+        "  echo \"det did not trip on the rising sweep\"",
+        "  quit 1",
+        "end",
+        "meas tran release when v(det)=$&half fall=1 from=$&top_time",
+        "if release lt top_time",
+        "  echo \"det did not release on the falling sweep\"",
+        "  quit 1",
+        "end",
+        "let det_p_trip = -1e3",
+        "let det_p_release = -1e3",
         "meas tran det_p_trip find v(det_p) at=$&trip",
         "meas tran det_p_release find v(det_p) at=$&release",
+        "if reference lt -1 or top lt -1 or probe_top lt -1 or det_p_trip lt -1 or det_p_release lt -1",
+        "  echo \"the sweep was not read\"",
+        "  quit 1",
+        "end",
         "echo rest_level $&rest_level",
-        "echo sweep $&reference $&top $&det_p_trip $&det_p_release",
+        "echo sweep $&reference $&top $&probe_top $&det_p_trip $&det_p_release",
+        "",
+        "* static trip, det_p at rest: codes stepped down from the final code until det reads high,",
+        "* then up until it reads low, det read at the end of each hold. The hold is 30 us, because",
+        "* after 16 to 15 in an ss_cold sample det_n sat 2 to 3 mV low for 10 us, so that det read",
+        "* high, and settled to 0.06 mV only at 20 us.",
+        "let step_code = setting",
+        "let going_up = 0",
+        "let steps = 0",
+        "let at = last",
+        "while steps ge 0",
+        f"  if steps ge {MAX_STEPS}",
+        "    echo \"the code steps ran past their count\"",
+        "    quit 1",
+        "  end",
+        "  alter vcode dc = $&step_code",
+        f"  let middle = at + {CODE_HOLD_US * 3 / 4:g}u",
+        f"  let at = at + {CODE_HOLD_US:g}u",
+        "  stop when time = $&at",
+        "  resume",
+        "  let now = length(time) - 1",
+        "  if time[now] lt at - 1n",
+        "    echo \"the transient stopped short of the hold at code $&step_code\"",
+        "    quit 1",
+        "  end",
+        "  let step_det = v(det)[now]",
+        "  let step_n = v(xcore.det_n)[now]",
+        "  let middle_n = -1e3",
+        "  meas tran middle_n find v(xcore.det_n) at=$&middle",
+        "  if middle_n lt -1",
+        "    echo \"det_n not read in step $&steps\"",
+        "    quit 1",
+        "  end",
+        "  echo step $&steps $&step_code $&step_det $&step_n $&middle_n",
+        "  let high = step_det gt half",
+        "  let steps = steps + 1",
+        "  if going_up eq 0 and high",
+        "    let going_up = 1",
+        "  end",
+        "  if going_up eq 1 and not high",
+        "    let steps = -1",
+        "  else",
+        "    let step_code = step_code + 2*going_up - 1",
+        "    if step_code lt 0 or step_code gt 31",
+        "      echo \"det read the same at every code from the final code to the end of the range\"",
+        "      quit 1",
+        "    end",
+        "  end",
+        "end",
         ".endc",
         ".end",
         "",
@@ -220,7 +307,8 @@ def main():
     trials = [(round(code), level > vdd / 2) for _, code, level, _ in rows]
     run_code, run_fail = threshold.read_run_search(log)
     rest = threshold.read_rest(log)
-    reference, top, trip, release = threshold.read_sweep(log)
+    reference, top, probe_top, trip, release = threshold.read_sweep(log)
+    steps = threshold.code_steps(log)
 
     final_code, cal_fail, visited = replay(folder, trials)
     if visited != [code for code, _ in trials]:
@@ -228,17 +316,29 @@ def main():
     if (final_code, cal_fail) != (run_code, run_fail):
         raise threshold.ThresholdError(f"the RTL ended at code {final_code}, cal_fail {cal_fail}, "
                                        f"the run at code {run_code}, cal_fail {run_fail}")
+    load_ohm = (top - rest) * PROBE_OHM / max(probe_top - top, 1e-9)
     if top - rest < LIFT_MV * 1e-3:
-        raise threshold.ThresholdError(f"the probe lifted det_p less than {LIFT_MV} mV above rest")
+        raise threshold.ThresholdError(f"the probe lifted det_p {(top - rest) * 1e3:.2f} mV above rest, less than "
+                                       f"{LIFT_MV} mV, against about {load_ohm / 1e3:.1f} kohm on det_p")
+    trip_down, trip_up = threshold.static_trips(steps, final_code, vdd / 2)
+    code_error = threshold.code_error(final_code, (trip_down, trip_up), TRIM_STEPS)
+    settle = max(abs(level_n - middle_n) for _, _, _, level_n, middle_n in steps)
 
     for k, code, level, level_n in rows:
         print(f"trial {k:.0f} code {code:.0f}: det {level:.3f} V, det_n {level_n * 1e3:.2f} mV at {SAMPLE_US} us")
     print(f"above_rest_mv = {(trip - rest) * 1e3:.3f}")
     print(f"rest_mv = {rest * 1e3:.4f}")
     print(f"final_code = {final_code}")
-    print(f"trip_code = {final_code - 4}")
+    for k, code, level, level_n, _ in steps:
+        print(f"step {k:.0f} code {code:.0f}: det {level:.3f} V, det_n {level_n * 1e3:.2f} mV after {CODE_HOLD_US:g} us")
+    print(f"trip_code = {trip_down}")
+    print(f"trip_code_down = {trip_down}")
+    print(f"trip_code_up = {trip_up}")
+    print(f"code_error = {code_error}")
+    print(f"step_settle_mv = {settle * 1e3:.3f}")
     print(f"offset_mv = {(reference - trip) * 1e3:.3f}")
     print(f"hysteresis_mv = {(trip - release) * 1e3:.3f}")
+    print(f"det_p_load_kohm = {load_ohm / 1e3:.1f}")
     print(f"cal_fail = {cal_fail}")
     return 0
 

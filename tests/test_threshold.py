@@ -7,8 +7,21 @@ trial 1 8 1.2 0.0239
 trial 2 12 3.1e-07 0.0359
 search 15 0
 rest_level 3.0e-07
-sweep 0.0416 0.0428 0.0122 0.0109
+sweep 0.0416 0.0428 0.0310 0.0122 0.0109
+step 0 15 1.5e-07 0.0416 0.0415
+step 1 14 2.1e-07 0.0388 0.0387
+step 2 13 1.9e-07 0.0360 0.0361
+step 3 12 3.4e-07 0.0331 0.0330
+step 4 11 2.6e-07 0.0303 0.0304
+step 5 10 1.2 0.0275 0.0274
+step 6 11 3.0e-07 0.0303 0.0303
 """
+
+HALF = 0.6
+
+
+def steps(*codes_and_levels):
+    return [[index, code, level, 0.03, 0.03] for index, (code, level) in enumerate(codes_and_levels)]
 
 
 def test_trials_in_order():
@@ -57,15 +70,59 @@ def test_replay_output_missing_fails(log):
 
 
 def test_sweep_line_in_order():
-    reference, top, trip, release = threshold.read_sweep(RUN)
-    assert (reference, top, trip, release) == (0.0416, 0.0428, 0.0122, 0.0109)
+    assert threshold.read_sweep(RUN) == (0.0416, 0.0428, 0.0310, 0.0122, 0.0109)
 
 
 @pytest.mark.parametrize("log", [
-    "sweep 0.0416 0.0428 $&det_p_trip $&det_p_release\n",
-    "sweep 0.0416 0.0428 0.0122\n",
+    "sweep 0.0416 0.0428 0.031 $&det_p_trip $&det_p_release\n",
+    "sweep 0.0416 0.0428 0.031 0.0122\n",
+    "sweep 0.0416 0.0428 0.0122 0.0109\n",
+    "sweep 0.0416 0.0428 0.031 0.0122 0.0109\nsweep 0.0416 0.0428 0.031 0.0122 0.0109\n",
     "",
 ])
 def test_sweep_without_a_trip_fails(log):
     with pytest.raises(threshold.ThresholdError):
         threshold.read_sweep(log)
+
+
+def test_static_trips_of_a_run():
+    rows = threshold.code_steps(RUN)
+    assert [round(row[1]) for row in rows] == [15, 14, 13, 12, 11, 10, 11]
+    assert threshold.static_trips(rows, 15, HALF) == (11, 11)
+    assert threshold.code_error(15, (11, 11), 4) == 0
+
+
+def test_static_trips_differ_by_direction():
+    rows = steps((15, 0), (14, 0), (13, 1.2), (14, 1.2), (15, 0))
+    assert threshold.static_trips(rows, 15, HALF) == (14, 15)
+
+
+@pytest.mark.parametrize("trips, error", [((11, 12), 1), ((12, 11), 1), ((9, 11), 2), ((11, 9), 2), ((11, 11), 0)])
+def test_code_error_takes_the_worst_direction(trips, error):
+    assert threshold.code_error(15, trips, 4) == error
+
+
+@pytest.mark.parametrize("rows, what", [
+    (steps((14, 0), (13, 1.2), (14, 0)), "final code"),
+    (steps((15, 0), (14, 0), (13, 0)), "never read high"),
+    (steps((15, 0), (14, 1.2)), "never read low"),
+    (steps((15, 0), (14, 1.2), (15, 1.2)), "never read low"),
+    (steps((15, 0), (13, 1.2), (14, 0)), "one code at a time"),
+    (steps((15, 0), (14, 1.2), (13, 0)), "one code at a time"),
+    (steps((15, 0), (14, 1.2), (15, 0), (16, 0)), "went on after"),
+])
+def test_static_trips_of_bad_steps_fail(rows, what):
+    with pytest.raises(threshold.ThresholdError, match=what):
+        threshold.static_trips(rows, 15, HALF)
+
+
+@pytest.mark.parametrize("log, what", [
+    ("step 0 15 1.5e-07 0.0416\n", "figures"),
+    ("step 0 15 1.5e-07 0.0416 $&middle_n\n", "garbled"),
+    ("step 1 15 1.5e-07 0.0416 0.0415\n", "out of order"),
+    ("step 0 14.5 1.5e-07 0.0416 0.0415\n", "whole code"),
+    ("trial 0 16 1.2e-07 0.0484\n", "no code step"),
+])
+def test_garbled_steps_fail(log, what):
+    with pytest.raises(threshold.ThresholdError, match=what):
+        threshold.code_steps(log)
