@@ -1,27 +1,45 @@
-decoder behind the delay line: packet 10010100 with ID pins 0100, clear,
-* then 10010010 and 10010001 7 us apart, whose joined bits would match
+decoder behind the core's detector and delay line: packet 10010100 with ID pins 0100,
+* clear, then 10010010 and 10010001 7 us apart, whose joined bits would match
 
-vdd vdd 0 {vdd}
-xbias vdd 0 pb nb ready bias
+vsupply vdd 0 pwl(0 0 10u {vdd})
 
-* det from a cell inverter, bursts of 1 us for 0 and 4 us for 1 with 1 us gaps
-vsource source 0 pwl(0 {vdd} 2.000u {vdd} 2.005u 0 6.000u 0 6.005u {vdd} 7.000u {vdd} 7.005u 0
-+ 8.000u 0 8.005u {vdd} 9.000u {vdd} 9.005u 0 10.000u 0 10.005u {vdd} 11.000u {vdd} 11.005u 0
-+ 15.000u 0 15.005u {vdd} 16.000u {vdd} 16.005u 0 17.000u 0 17.005u {vdd} 18.000u {vdd}
-+ 18.005u 0 22.000u 0 22.005u {vdd} 23.000u {vdd} 23.005u 0 24.000u 0 24.005u {vdd}
-+ 25.000u {vdd} 25.005u 0 26.000u 0 26.005u {vdd} 33.000u {vdd} 33.005u 0 37.000u 0
-+ 37.005u {vdd} 38.000u {vdd} 38.005u 0 39.000u 0 39.005u {vdd} 40.000u {vdd} 40.005u 0
-+ 41.000u 0 41.005u {vdd} 42.000u {vdd} 42.005u 0 46.000u 0 46.005u {vdd} 47.000u {vdd}
-+ 47.005u 0 48.000u 0 48.005u {vdd} 49.000u {vdd} 49.005u 0 50.000u 0 50.005u {vdd}
-+ 51.000u {vdd} 51.005u 0 55.000u 0 55.005u {vdd} 56.000u {vdd} 56.005u 0 57.000u 0
-+ 57.005u {vdd} 64.000u {vdd} 64.005u 0 68.000u 0 68.005u {vdd} 69.000u {vdd} 69.005u 0
-+ 70.000u 0 70.005u {vdd} 71.000u {vdd} 71.005u 0 72.000u 0 72.005u {vdd} 73.000u {vdd}
-+ 73.005u 0 77.000u 0 77.005u {vdd} 78.000u {vdd} 78.005u 0 79.000u 0 79.005u {vdd}
-+ 80.000u {vdd} 80.005u 0 81.000u 0 81.005u {vdd} 82.000u {vdd} 82.005u 0 83.000u 0
-+ 83.005u {vdd} 84.000u {vdd} 84.005u 0 88.000u 0 88.005u {vdd})
-rsource source det_in 1k
-xpin_source det_in 0 cparasitic c=10f
-xdriver det det_in vdd 0 sg13g2_inv_1
+* det_p stepped by 0.1 V through a source resistance like the bleed resistor, bursts of 1 us for 0
+* and 4 us for 1 with 1 us gaps, from 55 us as in the delay-line bench, after the bias has settled
+.param start=53u
+vsource source 0 pwl(0 0 {start+2.000u} 0 {start+2.005u} 0.1 {start+6.000u} 0.1 {start+6.005u} 0
++ {start+7.000u} 0 {start+7.005u} 0.1 {start+8.000u} 0.1 {start+8.005u} 0 {start+9.000u} 0
++ {start+9.005u} 0.1 {start+10.000u} 0.1 {start+10.005u} 0 {start+11.000u} 0 {start+11.005u} 0.1
++ {start+15.000u} 0.1 {start+15.005u} 0 {start+16.000u} 0 {start+16.005u} 0.1
++ {start+17.000u} 0.1 {start+17.005u} 0 {start+18.000u} 0 {start+18.005u} 0.1
++ {start+22.000u} 0.1 {start+22.005u} 0 {start+23.000u} 0 {start+23.005u} 0.1
++ {start+24.000u} 0.1 {start+24.005u} 0 {start+25.000u} 0 {start+25.005u} 0.1
++ {start+26.000u} 0.1 {start+26.005u} 0 {start+33.000u} 0 {start+33.005u} 0.1
++ {start+37.000u} 0.1 {start+37.005u} 0 {start+38.000u} 0 {start+38.005u} 0.1
++ {start+39.000u} 0.1 {start+39.005u} 0 {start+40.000u} 0 {start+40.005u} 0.1
++ {start+41.000u} 0.1 {start+41.005u} 0 {start+42.000u} 0 {start+42.005u} 0.1
++ {start+46.000u} 0.1 {start+46.005u} 0 {start+47.000u} 0 {start+47.005u} 0.1
++ {start+48.000u} 0.1 {start+48.005u} 0 {start+49.000u} 0 {start+49.005u} 0.1
++ {start+50.000u} 0.1 {start+50.005u} 0 {start+51.000u} 0 {start+51.005u} 0.1
++ {start+55.000u} 0.1 {start+55.005u} 0 {start+56.000u} 0 {start+56.005u} 0.1
++ {start+57.000u} 0.1 {start+57.005u} 0 {start+64.000u} 0 {start+64.005u} 0.1
++ {start+68.000u} 0.1 {start+68.005u} 0 {start+69.000u} 0 {start+69.005u} 0.1
++ {start+70.000u} 0.1 {start+70.005u} 0 {start+71.000u} 0 {start+71.005u} 0.1
++ {start+72.000u} 0.1 {start+72.005u} 0 {start+73.000u} 0 {start+73.005u} 0.1
++ {start+77.000u} 0.1 {start+77.005u} 0 {start+78.000u} 0 {start+78.005u} 0.1
++ {start+79.000u} 0.1 {start+79.005u} 0 {start+80.000u} 0 {start+80.005u} 0.1
++ {start+81.000u} 0.1 {start+81.005u} 0 {start+82.000u} 0 {start+82.005u} 0.1
++ {start+83.000u} 0.1 {start+83.005u} 0 {start+84.000u} 0 {start+84.005u} 0.1
++ {start+88.000u} 0.1 {start+88.005u} 0)
+rsource source det_p 600k
+
+* code 18, as in the delay-line bench
+rc4 code4 vdd 1k
+rc3 code3 0 1k
+rc2 code2 0 1k
+rc1 code1 vdd 1k
+rc0 code0 0 1k
+
+xcore det_p code4 code3 code2 code1 code0 det dly gap pb ready vdd 0 core
 
 * host pins through 1 kohm
 rid3 id3 0 1k
@@ -32,30 +50,50 @@ rid1 id1 0 1k
 xpin_id1 id1 0 cparasitic c=10f
 rid0 id0 0 1k
 xpin_id0 id0 0 cparasitic c=10f
-vreset reset_source 0 pwl(0 0 1u 0 1.01u {vdd})
+vreset reset_source 0 pwl(0 0 {start+1u} 0 {start+1.01u} {vdd})
 rreset reset_source reset_in 1k
 xpin_reset reset_in 0 cparasitic c=10f
 xreset dec_rst_n reset_in vdd 0 sg13g2_buf_1
-vclear clear_source 0 pwl(0 0 29.000u 0 29.010u {vdd} 30.000u {vdd} 30.010u 0)
+vclear clear_source 0 pwl(0 0 {start+29.000u} 0 {start+29.010u} {vdd} {start+30.000u} {vdd} {start+30.010u} 0)
 rclear clear_source clear_in 1k
 xpin_clear clear_in 0 cparasitic c=10f
 xclear clear clear_in vdd 0 sg13g2_buf_1
 
-xline det pb dly gap vdd 0 delay_line
 xdecoder det dly gap id3 id2 id1 id0 clear dec_rst_n wake vdd 0 decoder
 
 * Gear steps with a charge tolerance under a flip-flop's stored charge: trapezoidal steps
 * flipped the wake flip-flop with no clock edge in this bench.
 .option reltol=1e-4 chgtol=1e-16 method=gear
+.csparam start={start}
 .control
 save vdd det dly gap wake xdecoder.bit7 xdecoder.bit6 xdecoder.bit5 xdecoder.bit4
 save xdecoder.bit3 xdecoder.bit2 xdecoder.bit1 xdecoder.bit0
-tran 20n 75.000u 0 100n
-meas tran supply find v(vdd) at=100n
+
+* The step limit is 20 ns, as in the delay-line bench, where 50 ns stopped with timestep too small
+* at ss_cold as det first rose.
+let finish = start + 75u
+tran 2n $&finish 0 20n
+let reached = time[length(time)-1]
+if reached lt finish - 1n
+  let reached_us = reached*1e6
+  echo "the transient stopped at $&reached_us us"
+  quit 1
+end
+let supply = -1
+meas tran supply find v(vdd) at=$&start
 let half = supply/2
-meas tran level_match find v(wake) at=28.500u
-meas tran level_cleared find v(wake) at=30.500u
-meas tran peak_joined max v(wake) from=30.500u to=75.000u
+let match_at = start + 28.5u
+let cleared_at = start + 30.5u
+let level_match = -1e3
+let level_cleared = -1e3
+let peak_joined = -1e3
+meas tran level_match find v(wake) at=$&match_at
+meas tran level_cleared find v(wake) at=$&cleared_at
+meas tran peak_joined max v(wake) from=$&cleared_at to=$&finish
+if supply lt 0 or level_match lt -1 or level_cleared lt -1 or peak_joined lt -1
+  echo "wake not read"
+  quit 1
+end
 let wake_match = level_match gt half
 let wake_after_clear = level_cleared gt half
 let wake_joined = peak_joined gt half
@@ -71,7 +109,8 @@ let points = length(det_level)
 let high = det_level gt half
 let before = high[0,points-2]
 let after = high[1,points-1]
-let first = time[1,points-1] lt 28.5u
+let later = time[1,points-1] gt start
+let first = (time[1,points-1] lt match_at) and later
 let falls = before and not after and first
 let det_edges = mean(falls)*length(falls)
 echo "det_edges = $&det_edges"
@@ -87,7 +126,7 @@ let packet_bits[0] = 0
 let register_errors = 0
 foreach shift 1 2 3 4 5 6 7 8
   let shift_time = -1
-  meas tran shift_time when v(det)=$&half fall=$shift
+  meas tran shift_time when v(det)=$&half fall=$shift from=$&start
   if shift_time lt 0
     echo "no det falling edge $shift"
     quit 1
@@ -112,7 +151,7 @@ foreach shift 1 2 3 4 5 6 7 8
 end
 foreach bit 7 6 5 4 3 2 1 0
   let level = -1e3
-  meas tran level find v(xdecoder.bit{$bit}) at=28.5u
+  meas tran level find v(xdecoder.bit{$bit}) at=$&match_at
   if level lt -1
     echo "register bit $bit not read before the clear"
     quit 1
