@@ -1068,3 +1068,140 @@ Icarus Shim VPI" at 5.0 us and stopped with timestep too small at 53.3 us; the c
 instead of 802 s in all, the same code and margin; the packet after cal_done at reltol 2e-4 took
 681 s with 23% fewer timepoints after cal_done, but moved the margin from 0.4221 to 0.4409 us. None was kept. These runs shared the machine four or five at a time, so their times compare only
 with each other.
+
+Detector too slow to decide
+---------------------------
+
+The detector of the drawn core had a diode-loaded preamp at 15 nA a side into a half-ratio output
+stage of 7.5 nA with 2 um and 4 um long mirrors. Stepped across the trip of its trimmed code
+(response bench, extracted core, tt, the circuits of commit 87b0122 with the bench of commit
+d0a0d33), det followed in 0.54 us up and 0.60 us down at four DAC steps of overdrive, and in 0.62
+and 0.86 us at one step. The output node slewed on a few nA, and the long mirror gates on a and b
+added to their wiring. Over mismatch this left the output node short of the first inverter's
+switching point within a 1 us gap.
+
+The attempts below were hand runs of a probe deck of the detector alone, with an ideal bias
+current into a pb diode and estimated wiring, at tt, ss_cold and ff_hot:
+
+- A mirror ratio of 3 with the same long mirrors gave 0.38 to 0.44 us at four steps. The ten
+  mirror gates on a and b, about 10 um2, set the preamp's pole.
+- Short 0.5 um mirrors without cascodes gave 0.20 to 0.26 us, but the output stage's gain fell to
+  about 30 to 40. At ff_hot, where long lv NMOS diodes sit near 60 mV, the output node rested at
+  0.34 V with four steps of overdrive and the first inverter drew 1 to 2 uA.
+- Gain before the output stage (a 5-transistor preamp into a common-source stage) gave 0.67 to
+  2.5 us. With four steps of overdrive at rest its high-impedance node sits at a rail and slews
+  back on the preamp's few nA.
+- Output mirrors of 0.15 um width took 2.5 us at ss_cold, where the narrow devices' threshold cut
+  the mirror ratio.
+
+The fix keeps short 0.5 um by 0.5 um units for the loads and the output mirrors, at a ratio of 3,
+and cascodes the NMOS mirror outputs from a bias of one unit into two minimum-length diodes (0.31 V
+at ff_hot, 0.74 V at ss_cold), so that the output node swings from rail to rail. The tail grew from
+9 to 12 units. On the extracted core det follows in 0.33 us up and 0.33 us down at four steps and
+0.54 and 0.90 us at one step at tt (response bench on commit 97f6dab, each delay taken from the middle of a 100 ns edge; on commit d0a0d33, from the start of a 50 ns edge, 0.37 and 0.34 us), against 0.2 us and
+2 us. The four-step rows stay open: the output node must still slew about 0.6 V on about 20 nA into
+about 8 fF, of which 5 fF is wiring. In the probe deck 15 tail units gave 0.25 and 0.23 us for
+about 34 nA more, and the idle row's margin (402.5 nW against 500 nW at tt, idle bench on commit
+d0a0d33, extracted core) was kept instead.
+
+Detector output chattering on the drawn core
+--------------------------------------------
+
+With the faster detector drawn, the matching packet at tt counted 33 det falling edges and read
+11111111 (wake_0110 at tt, extracted core, commit d0a0d33). At the end of each burst det toggled
+four times in 60 ns while the output node crossed the first inverter's switching point at about
+1 V/us (probe deck of the receiver at a fixed code with two bursts, extracted core). Magic's
+extraction showed 0.81 fF from det to c, the PMOS mirror's gate, and 0.35 fF from det to det_n.
+Both couple det's edge back against the output node: a 32 mV kick on c cuts the mirror's current
+by more than half for about 17 ns, and a 10 mV kick on det_n is three DAC steps. The inverter
+devices now sit at the far end of the detector's rows from the PMOS mirror, which removed the
+coupling to c, and det_n carries a 0.3 pF capacitor (cap_cmim), which cuts its kick to about 1 mV.
+The same probe deck then gave one clean edge at each burst's start and end at tt and ss_cold.
+
+DAC kicks pb during the search
+------------------------------
+
+A switched-off DAC group's drain floats up to vdd, and when its switch closes the drain falls to
+det_n and kicks pb through the units' gate-drain capacitance, so det_n was 2.48 (tt), 2.92
+(ss_cold) and 2.11 (ff_hot) steps from settled where the SAR samples det (dac bench, extracted
+core, CI run of commit 4d957a2). Capacitors from pb to each code bit, the polarity that cancels,
+got no lower than 0.63 step at tt (hand runs with ideal capacitors), because a drain falls in
+nanoseconds when its bit comes on but rises over about a microsecond when it goes off. While
+dec_rst_n is low, every off group's drain is now held at vss by a minimum dump NMOS gated by
+NOR(code_k, dec_rst_n). At the release a PMOS per bit snaps the off drains to vdd, and an inverter
+on each drain pulls a MOS capacitor from pb in the same few nanoseconds, so that the drains'
+charge on pb cancels. These were the runs that shaped it (dac bench, extracted core, hand runs of
+its deck in between):
+
+- A cap_cmim small enough for the one-unit groups broke DRC rule TM1.a, because the PCell's
+  TopMetal1 is the plate less 0.39 um, so the capacitors are short PMOS devices (l=0.13 um, 0.91 fF
+  a um of width, sized from each drain's extracted wiring to pb).
+- 4 um long capacitors put about 100 um2 of gate on pb and raised the error to 0.65 step.
+- A 0.5 um by 0.5 um dump dumped its channel charge into the one-unit drain, which went to
+  -50 mV, so the off switch conducted from det_n and det rose. The dumps are minimum devices.
+- Without the pull-ups the one-unit drain climbed for about 6 us after the release, so its
+  capacitor fired late.
+- The pull-ups' supply first floated while dec_rst_n was low, and the core_delay run stopped
+  at ss_cold during the supply ramp (timestep too small at det_p). It is now driven both ways.
+
+The trials without a det edge then settle within 0.16 step. The row stays open at 0.47 (tt), 0.56
+(ss_cold) and 0.55 (ff_hot) steps (dac bench, extracted core, commit d2348fd), because every
+trial in which det changes state starts or stops the delay line's gap timer, which kicks the delay
+line's bias_local by about 5 mV, and that reaches pb through the delay line's 1 Mohm. The kick
+always pushes det_n away from the trip, so it cannot turn a decision over. Within 3 us of the
+release det_n is back within 0.15 step at tt and ss_cold. At ff_hot it settles about 0.9 step
+higher after the release than during the search, because the off switches leak from drains at vdd
+into det_n.
+
+Packet decks stopped under mismatch
+-----------------------------------
+
+In tt mismatch sample 2 of wake_0110 (fixed seed 2) the transient stopped with timestep too small
+at 45.2 us, during the search, with out near 0.2 V and nothing switching, and ngspice named no node
+(`signoff sim` of wake_0110 at tt with two samples, extracted core, commit 4a0679d's circuits).
+Saving more nodes or raising itl4 to 100 changed nothing (hand runs of its deck). At reltol 3e-5 in
+the calibration phase the deck ran through, and the sample woke with code 15, 8 det edges, the
+register right and a margin of 1.04 us; chgtol 1e-16 there ran through too, at 60% more CPU time to
+47 us against 11% for reltol 3e-5. The packet decks calibrate at reltol 3e-5. In ff_hot sample 2 on
+the earlier detector the transient stopped at 48.6 us in the same way, 0.12 us after the code
+stepped from 10 to 11, and chgtol 1e-16 or reltol 1e-5 there ran it through (hand runs of its deck,
+commit 87b0122's circuits); with the present detector that sample finishes and wakes.
+
+Before, a deck whose transient stopped went on to resume with d_cosim attached, which could hang
+until the bench's time limit. Every run and resume of the packet decks is now checked against the
+time it should have reached, and the deck quits with a message. A current source that forced a
+stop at 40 us and at 118 us in a copy of the deck showed both quits (hand runs outside the tree).
+
+Threshold bench probe too weak for some samples
+-----------------------------------------------
+
+ss_cold samples 11 and 19 of the threshold bench stopped because the probe lifted det_p less than
+27 mV above rest. det_p carried only 38.6 and 53.0 kohm there at 30 mV (the bench's
+det_p_load_kohm), against 87 to 713 kohm in the other samples, and the 31 mV ramp through 10 kohm
+reached only about 25 mV. The ramp now reaches 40 mV through the same 10 kohm. A 1 kohm probe had
+fixed those two but stopped ss_cold sample 3 with timestep too small at the coil during det's
+release, and the 40 mV ramp then stopped tt sample 15 the same way, which itl4 of 1000 did not
+cure. The sweep runs at reltol 1e-5, and all 63 runs of the three corners with 20 samples each
+finished (`signoff sim` of threshold at the three corners with 20 samples, commit dd4a084,
+extracted core with the earlier detector).
+
+The search's final code against the static trip
+-----------------------------------------------
+
+The threshold bench now measures the trip code by holding the code 30 us a step, down and then up,
+with det_p at rest. With the earlier detector and DAC the final code was one code under the static
+trip plus four at tt and ff_hot, and up to two under in three ff_hot samples, the three lowest
+thresholds (commit dd4a084). At tt the trial at code 11 read det low 3.5 us into the trial, with
+det_n 0.74 mV above its settled level, while the same code held 40 us reads high from 4 us on.
+The search samples before det_n and det have settled (dac_settle).
+
+Detector oscillating at its trip
+--------------------------------
+
+Held exactly at its trip, the receiver does not settle: det toggles with a period near 20 us while
+det_n swings between 40.2 and 44.0 mV and pb between 928.2 and 931.3 mV (hand run of the noise
+bench's deck at tt, code 14, det_p 12.5 mV above rest, extracted core). det's state moves pb
+through the delay line and its bias, and pb moves det_n through the DAC's units. Below the trip
+the circuit settles. The noise bench therefore takes its point with out at 0.47 V and det low,
+0.1 to 0.45 mV of input below the trip, where the stage's gain is 270 to 330, with the operating
+point from a 600 us transient, because 200 us left out unsettled at ss_cold.

@@ -283,7 +283,10 @@ nominal point and the trust that can be put in the packet benches.
      - serious
      - D re-centred on an amplitude-independent E, with 3 sigma of D, of the trimmed threshold
        and of the detector's lags carried in the margin.
-     - Per-bit margin printed by every packet bench. Not met yet (``decode_margin``).
+     - Per-bit margin printed by every packet bench, and rows of the project's own
+       ``wake_0110_margin`` (at least 0.3 us plus 3 sigma of D, 0.504 us, at every corner) and
+       ``wake_0110_gap_low`` (det low at least 0.4 us in every gap) on the decided detector of
+       E1. Margins in the CI run of commit CIREF are in the README.
    * - D3
      - The packet benches took each bit from dly at det's falling edges, so an extra det edge
        or a register bit lost between shifts could not be seen.
@@ -326,12 +329,16 @@ nominal point and the trust that can be put in the packet benches.
        schematic core.
      - serious
      - The noise judged at the calibrated trip on the extracted core, with margin under 1 mV.
-     - Not built yet (``noise_calibrated``).
+     - The noise bench finds the calibrated code as the SAR does and takes .noise at the
+       detector's decision node out, just below the trip (out at 0.47 V, det low), and refers it
+       to the input by the gain to out. The trip itself oscillates (design failure notes).
    * - D7
      - Over six mismatch samples the matching packet woke in four at tt and two at ff_hot.
      - serious
      - The fixes of D1 and D2 budgeted at 3 sigma, and the matching packet run over samples.
-     - Not built yet (``packet_mismatch``).
+     - Rows of the project's own ``wake_0110_mismatch`` (wake, det edges, register and a
+       positive margin) over two fixed-seed samples at tt and ss_cold in CI, and ``make
+       mismatch`` outside CI (E2).
    * - D8
      - On trapezoidal steps at reltol 1e-4 a register bit fell with its clock low in ff_hot
        sample 1 of wake_0110, and wake stayed low.
@@ -342,3 +349,98 @@ nominal point and the trust that can be put in the packet benches.
        more on the extraction with merged fingers (``signoff sim`` of wake_0110 at ff_hot with two
        samples, commit 4d957a2: register 10010110, 8 det edges, wake 1), and the register rows of
        D3 at every corner.
+
+Review of the trustworthy benches
+---------------------------------
+
+The receiver with register-reading packet benches on gear steps was reviewed from the CI run of
+commit 87b0122 and from reruns of its wake_0110 deck over fixed-seed samples of another draw, at
+the three corners, with the detector's nodes saved in two failing samples and one that woke.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Over mismatch the matching packet woke in 2 of 6 samples at tt and 1 of 6 at ss_cold. The
+       diode-loaded preamp gave a gain near one, and the output stage of 7.5 nA left its node
+       between 0.50 and 0.73 V at the end of a gap, around the first inverter's switching point.
+       Near the trip a decision could take longer than a trial, on a DAC 2 to 3 steps from
+       settled.
+     - serious
+     - A detector that decides: short mirrors at a ratio of 3 with cascoded NMOS outputs and 12
+       tail units, and a 0.3 pF filter on det_n against det's coupling (design failure notes).
+     - The response bench and its rows ``detector_rise_4_steps``, ``detector_fall_4_steps``
+       (0.2 us, not met: ``daywur:spec:detector_*_4_steps``), ``detector_rise_1_step`` and
+       ``detector_fall_1_step`` (2 us) at every corner on the extracted core.
+   * - E2
+     - Packet decks under mismatch stopped with timestep too small during the search, and after
+       one stop the control script went on and hung until the bench's time limit.
+     - serious
+     - The packet decks calibrate at reltol 3e-5, chosen on the sample that stopped, and quit
+       at once when a run or resume falls short of its time.
+     - The mismatch rows of D7, whose every sample must finish. A forced stop ended the deck
+       with exit 1 (design failure notes).
+   * - E3
+     - The joined-packet case was in the decoder bench, which held no row.
+     - moderate
+     - The decoder bench runs behind the extracted core from a supply ramp.
+     - Rows of the project's own ``decoder_match``, ``decoder_clear`` and ``decoder_joined`` at
+       tt.
+
+Review of the revision after the trustworthy benches
+----------------------------------------------------
+
+One reviewer read the revised plan, the findings above and the circuits, SAR and packet body, and
+worked the revision by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the DAC 2 to 3 steps from settled at the sample, the search's first trial can drop a
+       bit that the re-test cannot see.
+     - serious
+     - The DAC's off groups are held at vss while dec_rst_n is low, and at the release their
+       drains snap to vdd with a capacitor on pb that returns their charge.
+     - ``dac_settle`` at every corner, not met: 0.47 to 0.56 of a step, left by the delay line's
+       kick on pb when det changes state (``daywur:spec:dac_settle``). ``threshold_code`` holds
+       the final code against the static trip.
+   * - F2
+     - Hysteresis of 1 to 3 mV defeats the re-test at result - 1 and result + 2, and the
+       threshold bench printed trip_code as final_code - 4.
+     - serious
+     - No hysteresis. The threshold bench measures the trip code on slow code steps down and up,
+       apart from the search.
+     - ``threshold_code`` at every corner. The SAR's Icarus tests print the outcome with half a
+       step and with 1.3 steps of hysteresis over 250 trip positions (5 and 52 with cal_fail, 60
+       and 105 a code off). The response bench's trips from below and from above.
+   * - F3
+     - Speed against noise: the routes to 0.2 us keep a preamp gain near one, so the decision
+       stage adds noise that the preamp-output method does not see.
+     - serious
+     - The noise judged at the detector's decision node, referred to the input.
+     - ``noise`` at every corner (D6).
+   * - F4
+     - The slow-envelope threshold of the input range.
+     - serious
+     - Later work on the input range.
+     - ``input_range`` in ``signoff/pending``.
+   * - F5
+     - The CI budget with the new rows.
+     - serious
+     - Each new bench's cost measured, packet samples at two corners, the threshold's code steps
+       held 10 us before the release.
+     - The CI wall-time report of commit CIREF.
+

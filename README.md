@@ -1,6 +1,6 @@
 # Daywur
 
-Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It listens to a 13.56 MHz inductive link with no clock running, decodes an 8-bit pulse-width-coded packet and asserts wake when the packet is header 1001 followed by the node's 4-bit ID. A 1 us burst reads as 0 and a 4 us burst as 1, with 1 us gaps. The receive coil is resonated on chip, a threshold-compensated Cockcroft-Walton rectifier turns the on-off keyed carrier into a baseband pulse on det_p, and a PMOS-input detector compares det_p with a threshold that a 5-bit DAC sets on det_n. The detector output det clocks an eight-bit shift register on its falling edge, and a delay line supplies the data, so a burst longer than the delay line's delay D reads as 1. The delay line charges a capacitor from four unit currents and compares it with a reference of six unit currents in rppd, through a PMOS pair with a mirror load and a common-source second stage, so that D follows R C and not the supply or the device thresholds. At power-up a successive-approximation search trims the threshold with the carrier off. During reset and the settling clocks the SAR holds its boost output high, which charges the rectifier's threshold compensation from about 18 unit currents so that it settles before the search. Settling lasts at least 24 clocks and until the bias's ready output has been high for 20 synchronised clocks, because ready rises when the bias loop starts and pb settles up to about 17 us later. When ready has not been counted by the 36th clock after rst_n, the SAR ends calibration with cal_fail. Each trial of the search holds a code for 4 us, and det is sampled on the falling clock edge 3.5 us into it and decided on at the trial's last rising edge.
+Daywur is an addressed wake-up receiver IP for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). It listens to a 13.56 MHz inductive link with no clock running, decodes an 8-bit pulse-width-coded packet and asserts wake when the packet is header 1001 followed by the node's 4-bit ID. A 1 us burst reads as 0 and a 4 us burst as 1, with 1 us gaps. The receive coil is resonated on chip, a threshold-compensated Cockcroft-Walton rectifier turns the on-off keyed carrier into a baseband pulse on det_p, and a PMOS-input detector compares det_p with a threshold that a 5-bit DAC sets on det_n. The detector is a diode-loaded PMOS preamp at 20 nA a side into an output stage at three times that current, whose NMOS mirror outputs are cascoded so that its output node swings from rail to rail, and det_n carries a 0.3 pF filter against det's own edges. The detector output det clocks an eight-bit shift register on its falling edge, and a delay line supplies the data, so a burst longer than the delay line's delay D reads as 1. The delay line charges a capacitor from four unit currents and compares it with a reference of six unit currents in rppd, through a PMOS pair with a mirror load and a common-source second stage, so that D follows R C and not the supply or the device thresholds. At power-up a successive-approximation search trims the threshold with the carrier off. While the SAR holds dec_rst_n low, the DAC holds its switched-off groups' drains at vss, so that a code change does not kick the bias node pb, and at the release it snaps them to vdd with a capacitor on pb that returns their charge. During reset and the settling clocks the SAR holds its boost output high, which charges the rectifier's threshold compensation from about 18 unit currents so that it settles before the search. Settling lasts at least 24 clocks and until the bias's ready output has been high for 20 synchronised clocks, because ready rises when the bias loop starts and pb settles up to about 17 us later. When ready has not been counted by the 36th clock after rst_n, the SAR ends calibration with cal_fail. Each trial of the search holds a code for 4 us, and det is sampled on the falling clock edge 3.5 us into it and decided on at the trial's last rising edge.
 
 ```
             +------+   +-----------+  det_p  +------------------ core -----------------+
