@@ -128,3 +128,34 @@ private configuration under build/ that runs the bench with samples = 20 (``sign
 configuration, outside CI): D 2.07 to 2.35 us with a standard deviation of 0.068 us, D after a 1 us
 gap 2.02 to 2.30 us, and the gap timer 3.78 to 4.47 us. The earlier, diode-loaded comparator gave
 2.14 to 2.62 us with a standard deviation of 0.12 us.
+
+The matching packet at two more crossings
+-----------------------------------------
+
+Two crossings inside the specification's ranges were added to ``benches/crossings.toml``: ff at
+1.32 V and 0 C with fast passives (ff_cold_high), and ss at 1.08 V and 70 C with slow passives
+(ss_hot_low). The matching packet was run there on the extracted core with the decided detector,
+as ``signoff sim signoff/daywur.toml wake_0110 --corner ff_hot --at temp=0`` and ``--corner
+ss_cold --at temp=70`` on commit 1b46f9a. Nothing else was run at these crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold_high
+     - ss_hot_low
+   * - wake
+     - 1
+     - 1
+   * - det falling edges
+     - 8
+     - 8
+   * - register bits unlike the packet
+     - 0
+     - 0
+   * - decode margin, us
+     - 0.578
+     - 1.376
+   * - shortest det low time in a gap, us
+     - 0.547
+     - 0.739

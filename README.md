@@ -91,7 +91,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 | `make pex` | takes Magic's extraction of the drawn core (`signoff extract`) and writes it with its exactly parallel fingers merged, `build/layout/core_pex.spice`, which the benches simulate |
 | `make strong-field` | the recorded strong-field run at 200 mV and 1 V induced |
 | `make corners` | the packet and block benches at ss_cold and ff_hot, outside CI |
-| `make crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
+| `make crossings` | each block's shortest bench at the six crossings of `benches/crossings.toml`, outside CI |
+| `make mismatch` | ten mismatch samples of wake_0110 and wake_0111 at each corner, the delay line over 20 samples at ss_cold and ff_hot, and the matching packet 2 us after cal_done at each corner, outside CI |
 | `make blocks` | the rectifier, clamp and decoder benches at the three corners, outside CI |
 | `make stretch` | the 14 mV stretch packets at the three corners, outside CI, recorded in `doc/stretch.rst` |
 
