@@ -1098,7 +1098,7 @@ The fix keeps short 0.5 um by 0.5 um units for the loads and the output mirrors,
 and cascodes the NMOS mirror outputs from a bias of one unit into two minimum-length diodes (0.31 V
 at ff_hot, 0.74 V at ss_cold), so that the output node swings from rail to rail. The tail grew from
 9 to 12 units. On the extracted core det follows in 0.33 us up and 0.33 us down at four steps and
-0.54 and 0.90 us at one step at tt (response bench on commit 97f6dab, each delay taken from the middle of a 100 ns edge; on commit d0a0d33, from the start of a 50 ns edge, 0.37 and 0.34 us), against 0.2 us and
+0.54 and 0.90 us at one step at tt (response bench on commit 45501f5, each delay taken from the middle of a 100 ns edge; on commit 10b3187, from the start of a 50 ns edge, 0.37 and 0.34 us), against 0.2 us and
 2 us. The four-step rows stay open: the output node must still slew about 0.6 V on about 20 nA into
 about 8 fF, of which 5 fF is wiring. In the probe deck 15 tail units gave 0.25 and 0.23 us for
 about 34 nA more, and the idle row's margin (402.5 nW against 500 nW at tt, idle bench on commit
@@ -1158,7 +1158,7 @@ Packet decks stopped under mismatch
 
 In tt mismatch sample 2 of wake_0110 (fixed seed 2) the transient stopped with timestep too small
 at 45.2 us, during the search, with out near 0.2 V and nothing switching, and ngspice named no node
-(`signoff sim` of wake_0110 at tt with two samples, extracted core, commit 4a0679d's circuits).
+(`signoff sim` of wake_0110 at tt with two samples, extracted core, commit 10b3187's circuits).
 Saving more nodes or raising itl4 to 100 changed nothing (hand runs of its deck). At reltol 3e-5 in
 the calibration phase the deck ran through, and the sample woke with code 15, 8 det edges, the
 register right and a margin of 1.04 us; chgtol 1e-16 there ran through too, at 60% more CPU time to
