@@ -68,13 +68,13 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .save v(xrx.xdec.bit3) v(xrx.xdec.bit2) v(xrx.xdec.bit1) v(xrx.xdec.bit0)
 .control
 * The decoder is held in reset and the SAR runs in Icarus until the trim (61.5 us at the earliest,
-* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge. At reltol
-* 1e-4 tt mismatch sample 2 stopped with timestep too small at 45.2 us during the search, with no
-* node named; 3e-5 ran it through.
+* ff_hot), so the search needs no charge tolerance under a flip-flop's stored charge. The search
+* runs at reltol 1e-5, because at 1e-4 tt mismatch sample 2 stopped with timestep too small at
+* 45.2 us, with no node named, and at 3e-5 the ff_hot packets stopped the same way at 57.75 us.
 * Every run and resume is checked against the time it should have reached, and the deck quits on
 * a shortfall. A transient that stopped with timestep too small and then went on to resume with
 * d_cosim attached hung until the bench's time limit.
-option chgtol=1e-14 reltol=3e-5
+option chgtol=1e-14 reltol=1e-5
 stop when time = 61u
 run
 let reached = time[length(time)-1]
