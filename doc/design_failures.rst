@@ -1161,11 +1161,16 @@ at 45.2 us, during the search, with out near 0.2 V and nothing switching, and ng
 (`signoff sim` of wake_0110 at tt with two samples, extracted core, commit 10b3187's circuits).
 Saving more nodes or raising itl4 to 100 changed nothing (hand runs of its deck). At reltol 3e-5 in
 the calibration phase the deck ran through, and the sample woke with code 15, 8 det edges, the
-register right and a margin of 1.04 us; chgtol 1e-16 there ran through too, at 60% more CPU time to
-47 us against 11% for reltol 3e-5. The packet decks calibrate at reltol 3e-5. In ff_hot sample 2 on
-the earlier detector the transient stopped at 48.6 us in the same way, 0.12 us after the code
-stepped from 10 to 11, and chgtol 1e-16 or reltol 1e-5 there ran it through (hand runs of its deck,
-commit 87b0122's circuits); with the present detector that sample finishes and wakes.
+register right and a margin of 1.04 us (the same run with the calibration of commit 4a0679d);
+chgtol 1e-16 there ran through too, at 60% more CPU time to 47 us against 11% for reltol 3e-5.
+With the DAC's dumps added, wake_0111 and wake_1110 at the nominal ff_hot draw then stopped the same
+way at 57.75 us at reltol 3e-5 (commit 1b46f9a), while their deck ran past 59 us at 1e-4 and at 1e-5
+(hand runs, 142 and 227 CPU-s to 59 us). In ff_hot sample 2 on the earlier detector the transient
+had stopped at 48.6 us, 0.12 us after the code stepped from 10 to 11, and chgtol 1e-16 or reltol
+1e-5 ran it through (hand runs of its deck, commit 87b0122's circuits). The stops move with the
+tolerance and name no node, and each came during the search with the SAR in Icarus, so their cause
+is not found. The packet decks search at reltol 1e-5, the one setting that ran every stopped deck
+through, at about 60% more CPU time in the search.
 
 Before, a deck whose transient stopped went on to resume with d_cosim attached, which could hang
 until the bench's time limit. Every run and resume of the packet decks is now checked against the
