@@ -1,7 +1,8 @@
 threshold dac, det_n at every code with the detector attached, and its settling in the search
 vdd vdd 0 {vdd}
-* the core with det_p at ground; det_n is the core's node between the dac and the detector
-xcore 0 code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
+* the core with det_p at ground, out of reset; det_n is the core's node between the dac and the detector
+rreset rst_n vdd 1k
+xcore 0 code4 code3 code2 code1 code0 dec_rst_n rst_n det dly gap pb ready vdd 0 core
 
 * code from the control script, each bit through the source resistance of a cell output
 vcode code 0 dc 0

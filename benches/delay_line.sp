@@ -22,7 +22,8 @@ rrelease release dec_rst_n 1k
 
 * the core on its own supply, schematic or extracted
 vcore vdd core_vdd 0
-xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready core_vdd 0 core
+rreset rst_n vdd 1k
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n rst_n det dly gap pb ready core_vdd 0 core
 xdecoder det dly gap 0 vdd vdd 0 0 vdd wake vdd 0 decoder
 
 .control

@@ -28,7 +28,8 @@ rc4 c4 code4 1k
 * timestep too small on the extracted core. Its gates load det, dly and gap only.
 * decoder released, as at rest after calibration
 rrelease dec_rst_n vdd 1k
-xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
+rreset rst_n vdd 1k
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n rst_n det dly gap pb ready vdd 0 core
 
 * KLU gives wrong noise, so the sparse solver is named
 .option sparse

@@ -35,7 +35,8 @@ rprobe probe det_p 10k
 * the transient operating point stopped with timestep too small on the extracted core.
 vrelease release 0 dc 0
 rrelease release dec_rst_n 1k
-xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
+rreset rst_n vdd 1k
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n rst_n det dly gap pb ready vdd 0 core
 
 .option reltol=1e-4 chgtol=1e-16 method=gear
 .tran 10n 2000u 0 100n

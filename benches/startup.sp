@@ -15,7 +15,8 @@ rc2 code2 vdd 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
 rrelease dec_rst_n 0 1k
-xcore 0 code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
+rreset rst_n 0 1k
+xcore 0 code4 code3 code2 code1 code0 dec_rst_n rst_n det dly gap pb ready vdd 0 core
 xdec det dly gap 0 vdd vdd 0 0 0 wake vdd 0 decoder
 
 * one unit mirrored out of pb into a load like the dac's

@@ -19,7 +19,7 @@ LAYER = {
     "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
     "m4_pin": (50, 2), "m4_text": (50, 25),
 }
-PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "dec_rst_n", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
+PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "dec_rst_n", "rst_n", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
 
 GRID = 0.005
 PAD = 0.31
