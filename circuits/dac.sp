@@ -106,11 +106,11 @@ xfc2 fall2 pb fall2 vdd sg13_lv_pmos w=4.44u l=0.13u ng=4 as=1.51p ad=1.51p ps=1
 xu3 s3 code3 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp3 fall3 s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn3 fall3 s3 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=7.32u l=0.13u ng=6 as=2.49p ad=2.49p ps=18.7u pd=18.7u
+xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=13.68u l=0.13u ng=6 as=4.65p ad=4.65p ps=31.4u pd=31.4u
 xu4 s4 code4 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp4 fall4 s4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn4 fall4 s4 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc4 fall4 pb fall4 vdd sg13_lv_pmos w=13.09u l=0.13u ng=11 as=4.45p ad=4.45p ps=33.7u pd=33.7u
+xfc4 fall4 pb fall4 vdd sg13_lv_pmos w=16.33u l=0.13u ng=11 as=5.55p ad=5.55p ps=40.1u pd=40.1u
 
 * reset
 * While rst_n is low the off drains are pulled up and every capacitor plate is held at vdd, so that
