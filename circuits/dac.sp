@@ -94,11 +94,11 @@ xun pull_supply released_n held vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.
 xu0 s0 code0 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp0 fall0 s0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn0 fall0 s0 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc0 fall0 pb fall0 vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.952p ps=6.96u pd=6.96u
+xfc0 fall0 pb fall0 vdd sg13_lv_pmos w=1.04u l=0.13u ng=2 as=0.354p ad=0.354p ps=3.44u pd=3.44u
 xu1 s1 code1 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp1 fall1 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn1 fall1 s1 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc1 fall1 pb fall1 vdd sg13_lv_pmos w=3.78u l=0.13u ng=3 as=1.29p ad=1.29p ps=9.6u pd=9.6u
+xfc1 fall1 pb fall1 vdd sg13_lv_pmos w=7.88u l=0.13u ng=3 as=2.68p ad=2.68p ps=17.8u pd=17.8u
 xu2 s2 code2 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp2 fall2 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn2 fall2 s2 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -106,7 +106,7 @@ xfc2 fall2 pb fall2 vdd sg13_lv_pmos w=4.44u l=0.13u ng=4 as=1.51p ad=1.51p ps=1
 xu3 s3 code3 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp3 fall3 s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn3 fall3 s3 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=13.68u l=0.13u ng=6 as=4.65p ad=4.65p ps=31.4u pd=31.4u
+xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=7.32u l=0.13u ng=6 as=2.49p ad=2.49p ps=18.7u pd=18.7u
 xu4 s4 code4 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp4 fall4 s4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn4 fall4 s4 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
