@@ -98,7 +98,7 @@ xfc0 fall0 pb fall0 vdd sg13_lv_pmos w=1.04u l=0.13u ng=2 as=0.354p ad=0.354p ps
 xu1 s1 code1 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp1 fall1 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn1 fall1 s1 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc1 fall1 pb fall1 vdd sg13_lv_pmos w=7.88u l=0.13u ng=3 as=2.68p ad=2.68p ps=17.8u pd=17.8u
+xfc1 fall1 pb fall1 vdd sg13_lv_pmos w=7.88u l=0.13u ng=4 as=2.68p ad=2.68p ps=18.5u pd=18.5u
 xu2 s2 code2 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp2 fall2 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn2 fall2 s2 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -110,7 +110,7 @@ xfc3 fall3 pb fall3 vdd sg13_lv_pmos w=7.32u l=0.13u ng=6 as=2.49p ad=2.49p ps=1
 xu4 s4 code4 pull_supply vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfp4 fall4 s4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn4 fall4 s4 floor vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc4 fall4 pb fall4 vdd sg13_lv_pmos w=16.33u l=0.13u ng=11 as=5.55p ad=5.55p ps=40.1u pd=40.1u
+xfc4 fall4 pb fall4 vdd sg13_lv_pmos w=19.14u l=0.13u ng=11 as=6.51p ad=6.51p ps=45.8u pd=45.8u
 
 * reset
 * While rst_n is low the off drains are pulled up and every capacitor plate is held at vdd, so that
