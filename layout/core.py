@@ -19,7 +19,7 @@ LAYER = {
     "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
     "m4_pin": (50, 2), "m4_text": (50, 25),
 }
-PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "dec_rst_n", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
+PORTS = ["det_p", "code4", "code3", "code2", "code1", "code0", "dec_rst_n", "rst_n", "det", "dly", "gap", "pb", "ready", "vdd", "vss"]
 
 GRID = 0.005
 PAD = 0.31
@@ -29,7 +29,7 @@ DEVICE_GAP = 1.0
 TAP_EVERY = 18.0
 RESISTOR_HEIGHT = 70.0
 DAC_X = 60.0
-DAC_GATES_X = 138.0
+DAC_GATES_X = 149.6
 READY_X = 150.0
 BUFFER_X = 200.0
 GAP_END = 94.0
