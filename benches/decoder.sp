@@ -39,8 +39,11 @@ rc2 code2 0 1k
 rc1 code1 vdd 1k
 rc0 code0 0 1k
 
-* the dac's off groups held until the decoder is released, as the sar does
-xcore det_p code4 code3 code2 code1 code0 dec_rst_n det dly gap pb ready vdd 0 core
+* the host's reset released 1 us after the supply ramp, and the dac's off groups held until the
+* decoder is released, as the sar does
+vcore_reset core_reset 0 pwl(0 0 11u 0 11.01u {vdd})
+rcore_reset core_reset rst_n 1k
+xcore det_p code4 code3 code2 code1 code0 dec_rst_n rst_n det dly gap pb ready vdd 0 core
 
 * host pins through 1 kohm
 rid3 id3 0 1k
