@@ -1210,3 +1210,24 @@ through the delay line and its bias, and pb moves det_n through the DAC's units.
 the circuit settles. The noise bench therefore takes its point with out at 0.47 V and det low,
 0.1 to 0.45 mV of input below the trip, where the stage's gain is 270 to 330, with the operating
 point from a 600 us transient, because 200 us left out unsettled at ss_cold.
+
+Start-up slowed by the DAC's release capacitors and the detector's tail
+-----------------------------------------------------------------------
+
+With the DAC's dumps and release capacitors drawn, the bias's unit current on the 1 ms ramp at tt
+ran 2.10% above its final value at the end of the ramp, and bias_startup read 100.25 us against
+20 us (startup bench, extracted core, commit d2348fd). Each off drain and its release capacitor's
+plate are complements, so one of the pair always sat on a fixed node while the supply ramped, and
+that plate's C dV/dt flowed through the bias's diodes on pb. Hand runs of the bench's deck at tt
+with the extraction edited gave 2.113% as drawn, 2.097% without the dumps, 2.075% with the drains
+pulled to vdd (what gating the dumps with the SAR's boost would give), 1.964% with drains and
+plates both at vdd, and no change from an ideal 30 or 60 fF from pb to vdd. While the host's rst_n
+is low, the DAC now pulls every off drain and every plate to vdd (the release inverters became
+NAND gates with rst_n), at the cost of one uncancelled kick on pb when rst_n rises, at least 24
+clocks before the first trial. That met the 1 ms ramp at every corner (commit 3a2c2c4), but left
+the 10 us ramp at ss_cold at 20.53 us, where the tree before it had read 20.10 us in a hand run:
+the decided detector's 12 tail units and cascode bias put 13 full units of gate on pb. Their units
+became 0.5 um by 2 um, the bias unit's ratio on a quarter of its gate, which carry 1.00, 0.90 and
+1.14 of the unit current at tt, ss_cold and ff_hot (probe deck against a 1 um by 4 um unit on the
+same pb), and bias_startup read 17.39 (tt), 19.70 (ss_cold) and 17.87 us (ff_hot) on the 10 us
+ramp and 0, 0.81 and 0 us on the 1 ms ramp (commit 3d7f848, extracted core).
