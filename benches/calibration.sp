@@ -22,9 +22,9 @@ xrx rf clk rst_n id3 id2 id1 id0 clear wake cal_done cal_fail vdd 0 daywur
 .include circuits/daywur.sp
 .include benches/sar_cosim.sp
 
-* reltol 1e-5, as the packet benches search: at 1e-4 the run stopped with timestep too small at
-* 45.8 us at ff_hot during the search, with no node named, as the packet decks' searches did
-.option reltol=1e-5
+* reltol 3e-5, chosen on ff_hot, where the run stopped with timestep too small at 45.8 us at 1e-4,
+* with no node named, and at 32.5 us at 1e-5 (at node vsupply#branch, also with a 100 ns step limit)
+.option reltol=3e-5
 .tran 5n 110u 0 50n
 .save v(vdd) v(cal_done) v(cal_fail)
 .save v(xrx.code4) v(xrx.code3) v(xrx.code2) v(xrx.code1) v(xrx.code0)
