@@ -1172,6 +1172,14 @@ tolerance and name no node, and each came during the search with the SAR in Icar
 is not found. The packet decks search at reltol 1e-5, the one setting that ran every stopped deck
 through, at about 60% more CPU time in the search.
 
+The same kind of stop then met the calibration bench at ff_hot in the CI run of commit 3d7f848, at
+45.8 us at reltol 1e-4. At 1e-5 it stopped at 32.5 us at node vsupply#branch, also with a 100 ns
+step limit, at 1e-4 with chgtol 1e-16 it had not reached 45 us when it was stopped, and at 3e-5 it
+ran through (hand runs of its deck, then `signoff sim` at the three corners on commit 02bf21e:
+55.50, 55.50 and 55.32 us). In the same CI run ff_hot sample 8 of the threshold bench stopped at
+the coil's node during the static trip's code steps at reltol 1e-4, and the code steps now run at
+1e-5 like the sweep (all 20 ff_hot samples finished on commit 365a06e).
+
 Before, a deck whose transient stopped went on to resume with d_cosim attached, which could hang
 until the bench's time limit. Every run and resume of the packet decks is now checked against the
 time it should have reached, and the deck quits with a message. A current source that forced a

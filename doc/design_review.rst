@@ -286,7 +286,7 @@ nominal point and the trust that can be put in the packet benches.
      - Per-bit margin printed by every packet bench, and rows of the project's own
        ``wake_0110_margin`` (at least 0.3 us plus 3 sigma of D, 0.504 us, at every corner) and
        ``wake_0110_gap_low`` (det low at least 0.4 us in every gap) on the decided detector of
-       E1. Margins in the CI run of commit CIREF are in the README.
+       E1. Margins in the CI run of commit 3d7f848 are in the README.
    * - D3
      - The packet benches took each bit from dly at det's falling edges, so an extra det edge
        or a register bit lost between shifts could not be seen.
@@ -442,5 +442,5 @@ worked the revision by hand.
      - serious
      - Each new bench's cost measured, packet samples at two corners, the threshold's code steps
        held 10 us before the release.
-     - The CI wall-time report of commit CIREF.
+     - The CI wall-time report of commit 3d7f848.
 

@@ -19,37 +19,45 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 4d957a2 on a clean clone (.ci/run with HOME empty, exit 0, SIGNOFF PASS core and SIGNOFF OPEN daywur, whose open rows all stand in signoff/pending), unless a row names another run. The packet, noise, threshold, DAC, delay, calibration, idle and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Three benches still use the core's schematic blocks (the rectifier's, the decoder's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 3d7f848 on a clean clone (.ci/run with HOME empty), unless a row names another run. That run ended in SIGNOFF FAIL daywur (exit 2), with SIGNOFF PASS core: besides the rows that stand in signoff/pending, the calibration bench stopped at ff_hot and one ff_hot sample of the threshold bench stopped, both with timestep too small. Commit 3d7f848 was followed by 365a06e, which runs the threshold bench's code steps at reltol 1e-5 and keeps the packet mismatch samples at ss_cold alone, and 02bf21e, which runs the calibration bench at reltol 3e-5; the two stopped runs were repeated on it by `signoff sim` (rows below), and CI was not run whole again. The packet, noise, threshold, DAC, response, delay, calibration, idle, decoder and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Two benches still use the core's schematic blocks (the rectifier's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.18 (ff_hot), 0.42 (tt), 1.14 us (ss_cold) | every corner, extracted core | met |
+| wake_0110 | wake at least 1 | 1 at every corner, register 10010110, decode margin 0.81 (tt), 1.43 (ss_cold), 0.60 us (ff_hot) | every corner, extracted core | met |
 | wake_0111 | wake at most 0 | 0 at every corner, register 10010111 | every corner, extracted core | met |
 | wake_1110 | wake at most 0 | 0 at every corner, register 10011110 | every corner, extracted core | met |
 | wake_0110_edges, _0111, _1110 and their _register rows (the project's own) | exactly 8 det falling edges, no register bit unlike the packet after any shift or at the end | 8 and 0 for the three packets at every corner | every corner, extracted core | met |
 | wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
-| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner, 8 edges and the register right in every run, decode margin 0.92 to 1.24 us (`make stretch` on commit 64cf6d8, outside CI, doc/stretch.rst) | every corner, extracted core | met outside CI, pending in CI |
-| idle_power | at most 500 nW | 270.73 nW with the bias's ready buffer, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
-| noise | at most 1000 uV rms | 698.9 (tt), 690.4 (ss_cold), 770.9 (ff_hot) at code 12 | every corner, extracted core | met |
-| threshold | 5 to 27 mV | 12.21 (tt, final code 15), 13.95 (ss_cold, 14), 10.65 (ff_hot, 19) | every corner, extracted core | met |
-| threshold_mismatch | 5 to 27 mV | 9.557 to 19.014 mV over 20 samples | tt, 20 samples, extracted core | met |
-| dac_step_min | at least 2 mV | 2.76 (tt), 2.91 (ss_cold), 2.31 (ff_hot), each code held 20 us | every corner, extracted core | met |
-| dac_step_max | at most 4.8 mV | 3.21 (tt), 3.06 (ss_cold), 2.89 (ff_hot) | every corner, extracted core | met |
-| dac_settle (the project's own) | at most 0.25 of a step | 2.48 (tt), 2.92 (ss_cold), 2.11 (ff_hot) where the SAR samples det, 3.5 us into a trial | every corner, extracted core | missed, pending |
-| delay | 1.6 to 3.0 us | 2.30 (tt), 2.73 (ss_cold), 1.90 (ff_hot) | every corner, extracted core | met |
-| core_delay | 1.6 to 3.0 us | 2.30 (tt), 2.73 (ss_cold), 1.90 (ff_hot) (`signoff run signoff/core.toml`, same CI run) | every corner, extracted core | met |
-| calibration_time | at most 100 us | 55.50 (tt), 56.50 (ss_cold), 55.32 (ff_hot), with the SAR waiting for the bias's ready | every corner, extracted core | met |
-| calibration_pass (the project's own) | cal_fail at most 0 | 0 | every corner, extracted core | met |
-| bias_startup | at most 20 us | 17.5 (tt), 19.8 (ss_cold), 15.3 (ff_hot) on the 10 us ramp, at most 0.74 on the 1 ms ramp | every corner, both ramps, extracted core | met |
+| wake_0110_margin (the project's own) | at least 0.504 us (0.3 us plus 3 sigma of D) | 0.81 (tt), 1.43 (ss_cold), 0.60 (ff_hot) | every corner, extracted core | met |
+| wake_0110_gap_low (the project's own) | det low at least 0.4 us in every 1 us gap | 0.52 (tt), 0.69 (ss_cold), 0.66 (ff_hot) | every corner, extracted core | met |
+| wake_0110_mismatch, _edges, _register, _margin (the project's own) | wake, 8 edges, no bit unlike the packet and a positive margin in every sample | wake and 8 edges in all four, no register error, margins 0.91 to 1.44 us (in the CI run, two samples at tt and two at ss_cold) | ss_cold, 2 samples, extracted core | met |
+| decoder_match, _clear, _joined (the project's own) | wake 1, then 0 after clear, 0 from two joined packets | 1, 0, 0, 8 det edges | tt, extracted core | met |
+| decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner (`make stretch` on commit 64cf6d8, outside CI, with the earlier detector, doc/stretch.rst) | every corner, extracted core | not rerun, pending in CI |
+| idle_power | at most 500 nW | 402.39 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
+| noise | at most 1000 uV rms | 217.0 (tt, code 14), 226.0 (ss_cold, 13), 236.7 (ff_hot, 17) at the detector's out, just below the trip of the calibrated code | every corner, extracted core | met |
+| threshold | 5 to 27 mV | 13.10 (tt, final code 14), 13.24 (ss_cold, 13), 12.77 (ff_hot, 17) | every corner, extracted core | met |
+| threshold_mismatch | 5 to 27 mV | 12.43 to 19.63 mV over 20 samples | tt, 20 samples, extracted core | met |
+| threshold_mismatch_corners (the project's own) | 5 to 27 mV | 12.27 to 18.01 mV at ss_cold over 20 samples; at ff_hot 13.28 to 16.64 mV over the 19 that finished, sample 8 stopped with timestep too small at the coil during the code steps, and 13.27 to 16.64 mV over all 20 with the code steps at reltol 1e-5 (`signoff sim` of threshold at ff_hot with 20 samples, commit 365a06e) | ss_cold and ff_hot, 20 samples each, extracted core | met at ss_cold; at ff_hot met on the later commit |
+| threshold_code (the project's own) | final code equal to the static trip code plus four, both directions | 0 at every corner (trip codes 10, 9 and 13) | every corner, extracted core | met |
+| dac_step_min | at least 2 mV | 2.95 (tt), 2.95 (ss_cold), 2.43 (ff_hot), each code held 20 us | every corner, extracted core | met |
+| dac_step_max | at most 4.8 mV | 3.00 (tt), 3.01 (ss_cold), 2.69 (ff_hot) | every corner, extracted core | met |
+| dac_settle (the project's own) | at most 0.25 of a step | 0.64 (tt), 0.73 (ss_cold), 0.59 (ff_hot) where the SAR samples det, 3.5 us into a trial | every corner, extracted core | missed, pending |
+| detector_rise_4_steps, _fall_4_steps (the project's own) | at most 0.2 us | 0.34 and 0.34 (tt), 0.47 and 0.43 (ss_cold), 0.27 and 0.30 us (ff_hot) | every corner, extracted core | missed, pending |
+| detector_rise_1_step, _fall_1_step (the project's own) | at most 2 us | 0.57 and 0.95 (tt), 0.61 and 1.23 (ss_cold), 0.56 and 0.79 us (ff_hot) | every corner, extracted core | met |
+| delay | 1.6 to 3.0 us | 2.32 (tt), 2.75 (ss_cold), 1.91 (ff_hot) | every corner, extracted core | met |
+| core_delay | 1.6 to 3.0 us | met at every corner (`signoff run signoff/core.toml`, same CI run) | every corner, extracted core | met |
+| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold); at ff_hot the CI run stopped with timestep too small at 45.8 us, and at reltol 3e-5 the bench gave 55.32 (`signoff sim` of calibration at each corner, commit 02bf21e: 55.50, 55.50 and 55.32 us) | every corner, extracted core | met on the later commit |
+| calibration_pass (the project's own) | cal_fail at most 0 | 0 at tt and ss_cold, and 0 at ff_hot on commit 02bf21e | every corner, extracted core | met on the later commit |
+| bias_startup | at most 20 us | 17.39 (tt), 19.70 (ss_cold), 17.87 (ff_hot) on the 10 us ramp, at most 0.81 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
-The search's final code agrees across the benches at each corner in the CI run of 4d957a2: 15 at tt, 14 at ss_cold and 19 at ff_hot in the threshold bench, in the calibration bench and in every packet bench. The threshold bench replays the search on the transistors at the SAR's own timing, each code held 4 us and det read 3.5 us into it, in one run with the sweep that follows, and rtl/sar.sv in Icarus then takes det as that run sampled it in each trial and must visit the same codes and end at the same code and cal_fail. The DAC bench replays three searches at the same timing and prints how far det_n is from its settled level at each sample. Because the DAC has not settled at the sample (dac_settle), a small change to what loads det_p can move a sample's final code by a step or more (design failure notes, threshold runs stopped at the coil's node).
+The search's final code is 14 at tt, 13 at ss_cold and 17 at ff_hot in the threshold, calibration, noise, response and packet benches of the CI run of 3d7f848, and the threshold bench's static trip code, measured on 10 us code steps down and up with det_p at rest and the DAC's off groups still held, is four under it at each corner. The response bench reads the trip of the final code from below and from above by bisection (12.57 and 12.60 mV at tt, 12.47 and 12.53 mV at ss_cold, 12.33 and 12.34 mV at ff_hot), so the detector has no hysteresis; the threshold bench's hysteresis_mv, 0.76 to 1.39 mV, is det's lag on its 0.5 mV/us sweep. Held exactly at its trip, the receiver oscillates through pb (design failure notes), which is why the noise bench takes its point just below it.
 
-The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures; in the CI run of 4d957a2 every packet counted 8 edges and held its bits after every shift. D ranged over 2.23 to 2.30 us at tt, 2.66 to 2.72 us at ss_cold and 1.87 to 1.90 us at ff_hot. The decode margin at ff_hot, 0.165 to 0.198 us, is under the 0.3 us that the plan's delay budget carries. det fell 0.14 to 0.20 us before the next burst at tt, 0.27 to 0.29 us at ff_hot and 0.42 us at ss_cold, under the plan's 0.55 us, and E, the detector pulse's lengthening, is 0.49 to 0.50 (ss_cold), 0.73 to 0.75 (tt) and 0.66 to 0.67 us (ff_hot) against the plan's 0.45 us, because the drawn wiring slows the detector's falling edge (design failure notes). All three stand in the pending list, as does the detector's hysteresis, which is gone with its cross pair (the threshold bench prints -0.02 to -0.07 mV, which is det's chatter at the trip, pending list).
+The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures; in the CI run of 3d7f848 every packet counted 8 edges and held its bits after every shift. D ranged over 2.26 to 2.30 us at tt, 2.68 to 2.73 us at ss_cold and 1.89 to 1.91 us at ff_hot, E, the detector pulse's mean lengthening, was 0.42 to 0.43 (tt), 0.26 to 0.27 (ss_cold) and 0.31 us (ff_hot), and det was low for at least 0.50 us in every 1 us gap. The matching packet also woke at ff with 1.32 V and 0 C and at ss with 1.08 V and 70 C (doc/crossings.rst), and 2 us after cal_done at tt (`signoff sim` of wake_early_0110 on commit 4a0679d, margin 0.83 us).
 
-The drawn core is 263.3 um by 250.5 um (core.area_um2 65,958 in the CI run of 4d957a2), with 2,075 fF of extracted wiring (core.wiring_fF, same run). The detector's preamp nodes carry 11 to 17 fF and its output 2.6 fF (`signoff extract signoff/core.toml core` of this layout, capacitances summed per net by hand); the delay line's comparator nodes 4 to 8 fF and its ramp 23 fF beside a 92 fF capacitor (the same, on the layout of commit 9fce669, whose delay line is unchanged). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
+The drawn core covers 73,545 um2 (core.area_um2 in the CI run of 3d7f848). Magic's extraction puts 0.26 fF from det to det_n and 0.22 fF from det to the detector's PMOS mirror gate, against 0.35 and 0.81 fF on the first drawing of the decided detector, which made det chatter (design failure notes). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
-The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5:
+The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5, before the detector and the DAC were changed:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -61,7 +69,7 @@ The front end's own benches print figures that no row holds. From `signoff sim s
 | clamp leakage at det_p = 60 mV, pA | | 0.063 | 16.6 |
 | det_p peak at 1 V induced, mV | | 781 | 649 |
 
-The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run on the schematic with the earlier, diode-loaded delay-line comparator and the detector's cross pair; with the revised comparator only the delay line's bench was run again (D 1.76 to 2.62 us), and nothing was run at the crossings with the revised detector. The same file records the delay line's 20-sample mismatch run at tt: D 2.07 to 2.35 us, standard deviation 0.068 us.
+The crossings of the specification's ranges are recorded in `doc/crossings.rst`, from a run on the schematic with the earlier, diode-loaded delay-line comparator and the detector's cross pair; with the revised comparator only the delay line's bench was run again (D 1.76 to 2.62 us), and of the circuits in this tree only the matching packet was run, at the two crossings added last. The same file records the delay line's 20-sample mismatch run at tt: D 2.07 to 2.35 us, standard deviation 0.068 us.
 
 ## Ports
 
@@ -100,26 +108,28 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 ## Simulation time
 
-The benches simulate the drawn core as Magic extracts it, with its exactly parallel fingers merged: `make pex` takes Magic's netlist of the core from `signoff extract layout/magic.toml core` (a configuration that names no netlist of the project's) and `daywur/parallel.py` writes every group of devices that share all their nodes, their model and every size as one instance with m, 156 instances for Magic's 393 on the layout of commit 4d957a2, with Magic's capacitors and resistors as they are. The configurations name the result as the core's `extracted` netlist, which `signoff run` compares with the schematic and with Magic's capacitance (pex passed with 2,075 fF of wiring in the CI run of 4d957a2). A merged instance is the same circuit at every corner; under mismatch the kit draws one width and length deviation for it, where its fingers drew one each (design failure notes). Every run also puts 1e14 ohm from every node to ground (`rshunt`, 12 fA at 1.2 V), without which the merged netlist stopped the packet calibration at tt (hand run, design failure notes).
+The benches simulate the drawn core as Magic extracts it, with its exactly parallel fingers merged: `make pex` takes Magic's netlist of the core from `signoff extract layout/magic.toml core` (a configuration that names no netlist of the project's) and `daywur/parallel.py` writes every group of devices that share all their nodes, their model and every size as one instance with m, with Magic's capacitors and resistors as they are. The configurations name the result as the core's `extracted` netlist, which `signoff run` compares with the schematic and with Magic's capacitance. A merged instance is the same circuit at every corner; under mismatch the kit draws one width and length deviation for it, where its fingers drew one each (design failure notes). Every run also puts 1e14 ohm from every node to ground (`rshunt`, 12 fA at 1.2 V), without which the merged netlist stopped the packet calibration at tt (hand run, design failure notes).
 
-The packet benches run gear at reltol 1e-4 and chgtol 1e-16 from one shared body, `benches/packet_body.sp`. On trapezoidal steps at the same tolerances the register lost bits with its clock low at ff_hot, also when damped with xmu 0.4, and at trtol 1 the run stopped during the calibration. The decoder bench runs gear at the same tolerances, because trapezoidal steps flipped its wake flip-flop with no clock edge, and the drawn core's configuration runs gear at the same tolerances, because reltol 1e-5 stopped at ss_cold (the design failure notes give the runs). Every other bench runs gear at reltol 1e-5, the calibration bench at reltol 1e-4 as the packets' calibration does, and every run sets `xtrtol=7`. The packet benches calibrate up to 61 us at the default chgtol of 10 fC, while the decoder is held in reset, then set the deck's own tolerances; once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The threshold rows are one run a sample that replays the search and sweeps det_p; its coil has its resistance first, so that no capacitance sits on the node inside it. The idle bench takes a 1 ns time step in the receiver's run. On the extracted core the benches that start at full supply (noise, dac, threshold) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot. The 14 mV stretch packets run outside CI, in `make stretch`.
+The packet benches run gear from one shared body, `benches/packet_body.sp`. They search at reltol 1e-5 and chgtol 1e-14 up to 61 us, while the decoder is held in reset, because at 1e-4 and at 3e-5 some decks stopped with timestep too small during the search, with no node named (design failure notes), then run the packet at reltol 1e-4 and chgtol 1e-16. Every run and resume is checked against the time it should have reached, and a deck that falls short quits at once. Once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The calibration bench runs at reltol 3e-5, chosen on ff_hot, where 1e-4 and 1e-5 both stopped. The threshold bench replays the search at reltol 1e-4 and measures the static trip code and sweeps det_p at reltol 1e-5, because the coil's node stopped both at 1e-4 in some samples. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge. Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. On the extracted core the benches that start at full supply (noise, dac, threshold, response) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; the noise bench's operating points at its noise point are 600 us transients. The 14 mV stretch packets run outside CI, in `make stretch`.
 
-The CI run of commit 4d957a2 on a clean clone (`.ci/run` with HOME empty, on the 8-core machine) exited 0 with "ci wall time: 1358 s", SIGNOFF PASS core and SIGNOFF OPEN daywur, whose open rows all stand in signoff/pending, and its wall-time report gave 7,088.1 CPU-seconds in benches, 118.1 CPU-minutes, within the budget of 200 CPU-minutes and 30 minutes. At that rate a 2-core machine needs about an hour for the benches. The clean-clone CI run of commit f5eecec, before the merge, took 2,332 s and 208.9 CPU-minutes on the same machine, and runs on this machine spread by 8 to 15% between runs. Each figure is one thread a run, from the wall-time report that `make check` prints.
+The CI run of commit 3d7f848 on a clean clone (`.ci/run` with HOME empty, on the 8-core machine) took 2,466 s and 261.9 CPU-minutes of benches, over the budget of about 200 CPU-minutes and 30 minutes (signoff/pending), and it failed on the two stops that the following commit addressed. Each figure is one thread a run, from the wall-time report that `make check` prints.
 
-| Bench | Runs | CPU-seconds, 4d957a2 | CPU-seconds, f5eecec |
+| Bench | Runs | CPU-seconds, 3d7f848 | CPU-seconds, 4d957a2 |
 |---|---|---|---|
-| wake_0110, wake_0111, wake_1110 | 9 | 4,104 (412 to 482 each) | 6,671 |
-| threshold | 23 | 748 (27 to 42 each) | 2,039 |
-| calibration | 3 | 431 | 629 |
-| wake_0100 | 1 | 420 | 657 |
-| startup | 6 | 272 | 440 |
-| delay_line | 3 | 255 | 401 |
-| idle | 1 | 217 | 335 |
-| dac | 3 | 132 | 407 |
-| noise | 3 | 45 | 108 |
-| core's delay_line, with the planted ramp fault | 6 | 465 | 849 |
+| wake_0110 (with four mismatch samples), wake_0111, wake_1110 | 13 | 8,357 | 4,104 (9 runs) |
+| threshold | 63 | 3,528 | 748 (23 runs) |
+| wake_0100 | 1 | 562 | 420 |
+| noise | 3 | 458 | 45 |
+| calibration | 3 | 395 (ff_hot stopped) | 431 |
+| response | 3 | 380 | |
+| decoder | 1 | 365 | |
+| delay_line | 3 | 275 | 255 |
+| startup | 6 | 273 | 272 |
+| dac | 3 | 263 | 132 |
+| idle | 1 | 236 | 217 |
+| core's delay_line, with the planted ramp fault | 6 | 623 | 465 |
 
-The ten packet runs are 64% of the total, most of it the packet's 20 us of carrier. In a hand run at tt of wake_0110's deck from the CI run of f5eecec (signoff's start-up file, Magic's extraction of the core before the merge) the calibration up to cal_done at 64.5 us took 7,271 timepoints, the wait to the packet about 780, and the packet about 22,000.
+The packet runs are 57% of the total; the commit after 3d7f848 keeps two of their mismatch samples (ss_cold) where the run had four.
 
 ## Layout of the repository
 
