@@ -1177,8 +1177,10 @@ The same kind of stop then met the calibration bench at ff_hot in the CI run of 
 step limit, at 1e-4 with chgtol 1e-16 it had not reached 45 us when it was stopped, and at 3e-5 it
 ran through (hand runs of its deck, then `signoff sim` at the three corners on commit 02bf21e:
 55.50, 55.50 and 55.32 us). In the same CI run ff_hot sample 8 of the threshold bench stopped at
-the coil's node during the static trip's code steps at reltol 1e-4, and the code steps now run at
-1e-5 like the sweep (all 20 ff_hot samples finished on commit 365a06e).
+the coil's node during the static trip's code steps at reltol 1e-4. At 1e-5 all 20 ff_hot samples
+finished (commit 365a06e), but ss_cold samples 15 and 18 stopped the same way. At 3e-5 all 60
+samples and the three nominal runs finished (`signoff sim` of threshold at the three corners with
+20 samples, commit fa7619e), and the code steps run there.
 
 Before, a deck whose transient stopped went on to resume with d_cosim attached, which could hang
 until the bench's time limit. Every run and resume of the packet decks is now checked against the

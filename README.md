@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 3d7f848 on a clean clone (.ci/run with HOME empty), unless a row names another run. That run ended in SIGNOFF FAIL daywur (exit 2), with SIGNOFF PASS core: besides the rows that stand in signoff/pending, the calibration bench stopped at ff_hot and one ff_hot sample of the threshold bench stopped, both with timestep too small. Commit 3d7f848 was followed by 365a06e, which runs the threshold bench's code steps at reltol 1e-5 and keeps the packet mismatch samples at ss_cold alone, and 02bf21e, which runs the calibration bench at reltol 3e-5; the two stopped runs were repeated on it by `signoff sim` (rows below), and CI was not run whole again. The packet, noise, threshold, DAC, response, delay, calibration, idle, decoder and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Two benches still use the core's schematic blocks (the rectifier's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 3d7f848 on a clean clone (.ci/run with HOME empty), unless a row names another run. That run ended in SIGNOFF FAIL daywur (exit 2), with SIGNOFF PASS core: besides the rows that stand in signoff/pending, the calibration bench stopped at ff_hot and one ff_hot sample of the threshold bench stopped, both with timestep too small. Commit 3d7f848 was followed by 365a06e, which keeps the packet mismatch samples at ss_cold alone, 02bf21e, which runs the calibration bench at reltol 3e-5, and fa7619e, which runs the threshold bench's code steps at reltol 3e-5; the two stopped runs were repeated on it by `signoff sim` (rows below), and CI was not run whole again. The packet, noise, threshold, DAC, response, delay, calibration, idle, decoder and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Two benches still use the core's schematic blocks (the rectifier's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | noise | at most 1000 uV rms | 217.0 (tt, code 14), 226.0 (ss_cold, 13), 236.7 (ff_hot, 17) at the detector's out, just below the trip of the calibrated code | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 13.10 (tt, final code 14), 13.24 (ss_cold, 13), 12.77 (ff_hot, 17) | every corner, extracted core | met |
 | threshold_mismatch | 5 to 27 mV | 12.43 to 19.63 mV over 20 samples | tt, 20 samples, extracted core | met |
-| threshold_mismatch_corners (the project's own) | 5 to 27 mV | 12.27 to 18.01 mV at ss_cold over 20 samples; at ff_hot 13.28 to 16.64 mV over the 19 that finished, sample 8 stopped with timestep too small at the coil during the code steps, and 13.27 to 16.64 mV over all 20 with the code steps at reltol 1e-5 (`signoff sim` of threshold at ff_hot with 20 samples, commit 365a06e) | ss_cold and ff_hot, 20 samples each, extracted core | met at ss_cold; at ff_hot met on the later commit |
+| threshold_mismatch_corners (the project's own) | 5 to 27 mV | 12.27 to 18.01 mV at ss_cold over 20 samples; at ff_hot 13.28 to 16.64 mV over the 19 that finished, sample 8 stopped with timestep too small at the coil during the code steps; on commit fa7619e all 60 samples of the three corners finished, 12.43 to 19.63 (tt), 12.27 to 18.01 (ss_cold) and 13.27 to 16.64 mV (ff_hot) (`signoff sim` of threshold at the three corners with 20 samples) | ss_cold and ff_hot, 20 samples each, extracted core | met at ss_cold; at ff_hot met on the later commit |
 | threshold_code (the project's own) | final code equal to the static trip code plus four, both directions | 0 at every corner (trip codes 10, 9 and 13) | every corner, extracted core | met |
 | dac_step_min | at least 2 mV | 2.95 (tt), 2.95 (ss_cold), 2.43 (ff_hot), each code held 20 us | every corner, extracted core | met |
 | dac_step_max | at most 4.8 mV | 3.00 (tt), 3.01 (ss_cold), 2.69 (ff_hot) | every corner, extracted core | met |
@@ -110,7 +110,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with d_cosim and
 
 The benches simulate the drawn core as Magic extracts it, with its exactly parallel fingers merged: `make pex` takes Magic's netlist of the core from `signoff extract layout/magic.toml core` (a configuration that names no netlist of the project's) and `daywur/parallel.py` writes every group of devices that share all their nodes, their model and every size as one instance with m, with Magic's capacitors and resistors as they are. The configurations name the result as the core's `extracted` netlist, which `signoff run` compares with the schematic and with Magic's capacitance. A merged instance is the same circuit at every corner; under mismatch the kit draws one width and length deviation for it, where its fingers drew one each (design failure notes). Every run also puts 1e14 ohm from every node to ground (`rshunt`, 12 fA at 1.2 V), without which the merged netlist stopped the packet calibration at tt (hand run, design failure notes).
 
-The packet benches run gear from one shared body, `benches/packet_body.sp`. They search at reltol 1e-5 and chgtol 1e-14 up to 61 us, while the decoder is held in reset, because at 1e-4 and at 3e-5 some decks stopped with timestep too small during the search, with no node named (design failure notes), then run the packet at reltol 1e-4 and chgtol 1e-16. Every run and resume is checked against the time it should have reached, and a deck that falls short quits at once. Once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The calibration bench runs at reltol 3e-5, chosen on ff_hot, where 1e-4 and 1e-5 both stopped. The threshold bench replays the search at reltol 1e-4 and measures the static trip code and sweeps det_p at reltol 1e-5, because the coil's node stopped both at 1e-4 in some samples. The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge. Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. On the extracted core the benches that start at full supply (noise, dac, threshold, response) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; the noise bench's operating points at its noise point are 600 us transients. The 14 mV stretch packets run outside CI, in `make stretch`.
+The packet benches run gear from one shared body, `benches/packet_body.sp`. They search at reltol 1e-5 and chgtol 1e-14 up to 61 us, while the decoder is held in reset, because at 1e-4 and at 3e-5 some decks stopped with timestep too small during the search, with no node named (design failure notes), then run the packet at reltol 1e-4 and chgtol 1e-16. Every run and resume is checked against the time it should have reached, and a deck that falls short quits at once. Once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The calibration bench runs at reltol 3e-5, chosen on ff_hot, where 1e-4 and 1e-5 both stopped. The threshold bench replays the search at reltol 1e-4, measures the static trip code at 3e-5 and sweeps det_p at 1e-5, because the coil's node stopped some samples at other settings (design failure notes). The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge. Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. On the extracted core the benches that start at full supply (noise, dac, threshold, response) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; the noise bench's operating points at its noise point are 600 us transients. The 14 mV stretch packets run outside CI, in `make stretch`.
 
 The CI run of commit 3d7f848 on a clean clone (`.ci/run` with HOME empty, on the 8-core machine) took 2,466 s and 261.9 CPU-minutes of benches, over the budget of about 200 CPU-minutes and 30 minutes (signoff/pending), and it failed on the two stops that the following commit addressed. Each figure is one thread a run, from the wall-time report that `make check` prints.
 
