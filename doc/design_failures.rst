@@ -1080,8 +1080,8 @@ and 0.86 us at one step. The output node slewed on a few nA, and the long mirror
 added to their wiring. Over mismatch this left the output node short of the first inverter's
 switching point within a 1 us gap.
 
-The attempts below were hand runs of a probe deck of the detector alone, with an ideal bias
-current into a pb diode and estimated wiring, at tt, ss_cold and ff_hot:
+The attempts below were hand runs of a probe deck of the detector's schematic alone, with an ideal
+bias current into a pb diode and estimated wiring, at tt, ss_cold and ff_hot:
 
 - A mirror ratio of 3 with the same long mirrors gave 0.38 to 0.44 us at four steps. The ten
   mirror gates on a and b, about 10 um2, set the preamp's pole.
@@ -1096,12 +1096,12 @@ current into a pb diode and estimated wiring, at tt, ss_cold and ff_hot:
 
 The fix keeps short 0.5 um by 0.5 um units for the loads and the output mirrors, at a ratio of 3,
 and cascodes the NMOS mirror outputs from a bias of one unit into two minimum-length diodes (0.31 V
-at ff_hot, 0.74 V at ss_cold), so that the output node swings from rail to rail. The tail grew from
+at ff_hot, 0.74 V at ss_cold in the same probe deck), so that the output node swings from rail to rail. The tail grew from
 9 to 12 units. On the extracted core det follows in 0.33 us up and 0.33 us down at four steps and
 0.54 and 0.90 us at one step at tt (response bench on commit 45501f5, each delay taken from the middle of a 100 ns edge; on commit 10b3187, from the start of a 50 ns edge, 0.37 and 0.34 us), against 0.2 us and
 2 us. The four-step rows stay open: the output node must still slew about 0.6 V on about 20 nA into
-about 8 fF, of which 5 fF is wiring. In the probe deck 15 tail units gave 0.25 and 0.23 us for
-about 34 nA more, and the idle row's margin (402.5 nW against 500 nW at tt, idle bench on commit
+about 8 fF, of which 5 fF is wiring. In the probe deck (schematic) 15 tail units gave 0.25 and 0.23 us
+for about 34 nA more, and the idle row's margin (402.5 nW against 500 nW at tt, idle bench on commit
 d0a0d33, extracted core) was kept instead.
 
 Detector output chattering on the drawn core
@@ -1125,7 +1125,8 @@ A switched-off DAC group's drain floats up to vdd, and when its switch closes th
 det_n and kicks pb through the units' gate-drain capacitance, so det_n was 2.48 (tt), 2.92
 (ss_cold) and 2.11 (ff_hot) steps from settled where the SAR samples det (dac bench, extracted
 core, CI run of commit 4d957a2). Capacitors from pb to each code bit, the polarity that cancels,
-got no lower than 0.63 step at tt (hand runs with ideal capacitors), because a drain falls in
+got no lower than 0.63 step at tt (hand runs of the dac bench's deck on the extracted core of
+commit 87b0122, with ideal capacitors), because a drain falls in
 nanoseconds when its bit comes on but rises over about a microsecond when it goes off. While
 dec_rst_n is low, every off group's drain is now held at vss by a minimum dump NMOS gated by
 NOR(code_k, dec_rst_n). At the release a PMOS per bit snaps the off drains to vdd, and an inverter
@@ -1206,7 +1207,7 @@ The search's final code against the static trip
 The threshold bench now measures the trip code by holding the code 30 us a step, down and then up,
 with det_p at rest. With the earlier detector and DAC the final code was one code under the static
 trip plus four at tt and ff_hot, and up to two under in three ff_hot samples, the three lowest
-thresholds (commit dd4a084). At tt the trial at code 11 read det low 3.5 us into the trial, with
+thresholds (threshold bench with 20 samples, extracted core, commit dd4a084). At tt the trial at code 11 read det low 3.5 us into the trial, with
 det_n 0.74 mV above its settled level, while the same code held 40 us reads high from 4 us on.
 The search samples before det_n and det have settled (dac_settle).
 
@@ -1218,7 +1219,8 @@ det_n swings between 40.2 and 44.0 mV and pb between 928.2 and 931.3 mV (hand ru
 bench's deck at tt, code 14, det_p 12.5 mV above rest, extracted core). det's state moves pb
 through the delay line and its bias, and pb moves det_n through the DAC's units. Below the trip
 the circuit settles. The noise bench therefore takes its point with out at 0.47 V and det low,
-0.1 to 0.45 mV of input below the trip, where the stage's gain is 270 to 330, with the operating
+0.1 to 0.45 mV of input below the trip, where the stage's gain is 270 to 330 (noise bench at the
+three corners, extracted core, commit 0142a87), with the operating
 point from a 600 us transient, because 200 us left out unsettled at ss_cold.
 
 Start-up slowed by the DAC's release capacitors and the detector's tail
@@ -1241,3 +1243,22 @@ became 0.5 um by 2 um, the bias unit's ratio on a quarter of its gate, which car
 1.14 of the unit current at tt, ss_cold and ff_hot (probe deck against a 1 um by 4 um unit on the
 same pb), and bias_startup read 17.39 (tt), 19.70 (ss_cold) and 17.87 us (ff_hot) on the 10 us
 ramp and 0, 0.81 and 0 us on the 1 ms ramp (commit 3d7f848, extracted core).
+
+The redrawn DAC devices met three layout faults on the way (`signoff run signoff/core.toml` of
+each draft): the pull-up supply's drop and a gate drop 0.35 um apart broke DRC rule M2.a at the
+DAC's switch row, another placement broke NBL.a, and one that was DRC clean put 7.7 fF of the
+s3 drain's wiring beside det_n and brought the 1 ms ramp's miss back (100.09 us at tt). The gate
+devices start at x = 149.6 um in the switch row, which is clean, and the release capacitors are
+sized from the extracted wiring of that layout.
+
+Response bench read hysteresis that was the ladder's
+----------------------------------------------------
+
+The first response bench bisected the probe's level and read the trip 1.7 mV lower from above
+than from below (schematic core, tt, commit d0a0d33), with a detector that has no positive
+feedback. After a high level the rectifier ladder's capacitors hold det_p above the probe's level
+through its 10 kohm for a while. The bench now reads det_p itself at each bisection step, and the
+two trips agree within 0.06 mV at every corner (CI run of commit 3d7f848, extracted core). With
+the decoder's cells on det, the bench's 200 us transient operating point stopped with timestep
+too small on the extracted core, so the bench loads det with the delay line alone.
+

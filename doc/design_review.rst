@@ -414,8 +414,9 @@ worked the revision by hand.
      - serious
      - The DAC's off groups are held at vss while dec_rst_n is low, and at the release their
        drains snap to vdd with a capacitor on pb that returns their charge.
-     - ``dac_settle`` at every corner, not met: 0.47 to 0.56 of a step, left by the delay line's
-       kick on pb when det changes state (``daywur:spec:dac_settle``). ``threshold_code`` holds
+     - ``dac_settle`` at every corner, not met: 0.64, 0.73 and 0.59 of a step at tt, ss_cold and
+       ff_hot (CI run of commit 3d7f848, extracted core), left by the delay line's kick on pb when
+       det changes state (``daywur:spec:dac_settle``). ``threshold_code`` holds
        the final code against the static trip.
    * - F2
      - Hysteresis of 1 to 3 mV defeats the re-test at result - 1 and result + 2, and the
@@ -425,7 +426,8 @@ worked the revision by hand.
        apart from the search.
      - ``threshold_code`` at every corner. The SAR's Icarus tests print the outcome with half a
        step and with 1.3 steps of hysteresis over 250 trip positions (5 and 52 with cal_fail, 60
-       and 105 a code off). The response bench's trips from below and from above.
+       and 105 a code off; pytest on commit 10b3187, RTL). The response bench's trips from below
+       and from above agree within 0.06 mV (CI run of commit 3d7f848, extracted core).
    * - F3
      - Speed against noise: the routes to 0.2 us keep a preamp gain near one, so the decision
        stage adds noise that the preamp-output method does not see.

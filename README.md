@@ -55,9 +55,9 @@ The search's final code is 14 at tt, 13 at ss_cold and 17 at ff_hot in the thres
 
 The packet benches count det's falling edges after calibration and read the decoder's eight register bits 0.2 us after every shift and at the end, and they print the per-bit figures; in the CI run of 3d7f848 every packet counted 8 edges and held its bits after every shift. D ranged over 2.26 to 2.30 us at tt, 2.68 to 2.73 us at ss_cold and 1.89 to 1.91 us at ff_hot, E, the detector pulse's mean lengthening, was 0.42 to 0.43 (tt), 0.26 to 0.27 (ss_cold) and 0.31 us (ff_hot), and det was low for at least 0.50 us in every 1 us gap. The matching packet also woke at ff with 1.32 V and 0 C and at ss with 1.08 V and 70 C (doc/crossings.rst), and 2 us after cal_done at tt (`signoff sim` of wake_early_0110 on commit 4a0679d, margin 0.83 us).
 
-The drawn core covers 73,545 um2 (core.area_um2 in the CI run of 3d7f848). Magic's extraction puts 0.26 fF from det to det_n and 0.22 fF from det to the detector's PMOS mirror gate, against 0.35 and 0.81 fF on the first drawing of the decided detector, which made det chatter (design failure notes). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
+The drawn core covers 73,545 um2 (core.area_um2 in the CI run of 3d7f848). Magic's extraction of that layout (`make pex` on commit 3d7f848) puts 0.26 fF from det to det_n and 0.22 fF from det to the detector's PMOS mirror gate, against 0.35 and 0.81 fF on the first drawing of the decided detector (commit d0a0d33), which made det chatter (design failure notes). `signoff run signoff/core.toml` also plants two faults in copies of the project, a missing via stack under the capacitors' bottom plates (caught by LVS) and one ramp unit drawn with its width as its length (caught by core_delay).
 
-The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5, before the detector and the DAC were changed:
+The front end's own benches print figures that no row holds. From `signoff sim signoff/daywur.toml BENCH --corner C` on the circuits of commit 9152ab5, before the detector and the DAC were changed, with the rectifier and clamp as schematics:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
