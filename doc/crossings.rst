@@ -45,7 +45,7 @@ line. The run was stopped before the last runs of the threshold bench had ended.
      - 2.09 to 2.30
      - 3.03 to 3.75
    * - bias settling on a 10 us ramp, us (at most 20)
-     - 12.5
+     - 12.5 (earlier circuits)
      - 9.4
      - **60.0, missed**
      - 11.4
@@ -79,6 +79,9 @@ line. The run was stopped before the last runs of the threshold bench had ended.
      - stopped, timestep too small on pb
      - no operating point
      - every bit read
+
+With the present bias, the start-up fails its 20 us at ss_cold_high (ss, 1.32 V, 0 C); the
+table's 12.5 us there is a figure of the earlier circuits.
 
 Three results need work, and each stands in the pending list. At ss_cold_fast_passives the
 startup bench printed a settling time of 60.0 us, against 20 us. Its cause is not found yet. At ff_hot_slow_passives the K stack's gate tunnelling feeds 1.02% of

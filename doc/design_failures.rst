@@ -1262,3 +1262,11 @@ two trips agree within 0.06 mV at every corner (CI run of commit 3d7f848, extrac
 the decoder's cells on det, the bench's 200 us transient operating point stopped with timestep
 too small on the extracted core, so the bench loads det with the delay line alone.
 
+
+Bias start-up over its limit at ss_cold_high
+--------------------------------------------
+
+With the present bias, the start-up fails its 20 us at the crossing ss_cold_high (ss, 1.32 V,
+0 C), while it holds at the three sign-off corners. The 12.5 us of the crossings table is a figure
+of the earlier circuits. The cause has not been looked for and nothing is changed yet; the miss
+stands in the pending list under crossings.

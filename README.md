@@ -34,7 +34,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | decoder_match, _clear, _joined (the project's own) | wake 1, then 0 after clear, 0 from two joined packets | 1, 0, 0, 8 det edges | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner (`make stretch` on commit 64cf6d8, outside CI, with the earlier detector, doc/stretch.rst) | every corner, extracted core | not rerun, pending in CI |
 | idle_power | at most 500 nW | 402.39 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
-| noise | at most 1000 uV rms | 217.0 (tt, code 14), 226.0 (ss_cold, 13), 236.7 (ff_hot, 17) at the detector's out, just below the trip of the calibrated code | every corner, extracted core | met |
+| noise | at most 1000 uV rms | 217.0 (tt, code 14), 226.0 (ss_cold, 13), 236.7 (ff_hot, 17) at the detector's out, just below the trip of the calibrated code, with out's noise over 1 kHz to 10 MHz divided by the gain from det_p to out at 1 kHz | every corner, extracted core | met |
 | threshold | 5 to 27 mV | 13.10 (tt, final code 14), 13.24 (ss_cold, 13), 12.77 (ff_hot, 17) | every corner, extracted core | met |
 | threshold_mismatch | 5 to 27 mV | 12.43 to 19.63 mV over 20 samples | tt, 20 samples, extracted core | met |
 | threshold_mismatch_corners (the project's own) | 5 to 27 mV | 12.27 to 18.01 mV at ss_cold over 20 samples; at ff_hot 13.28 to 16.64 mV over the 19 that finished, sample 8 stopped with timestep too small at the coil during the code steps; on commit fa7619e all 60 samples of the three corners finished, 12.43 to 19.63 (tt), 12.27 to 18.01 (ss_cold) and 13.27 to 16.64 mV (ff_hot) (`signoff sim` of threshold at the three corners with 20 samples) | ss_cold and ff_hot, 20 samples each, extracted core | met at ss_cold; at ff_hot met on the later commit |
@@ -48,7 +48,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | core_delay | 1.6 to 3.0 us | met at every corner (`signoff run signoff/core.toml`, same CI run) | every corner, extracted core | met |
 | calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold); at ff_hot the CI run stopped with timestep too small at 45.8 us, and at reltol 3e-5 the bench gave 55.32 (`signoff sim` of calibration at each corner, commit 02bf21e: 55.50, 55.50 and 55.32 us) | every corner, extracted core | met on the later commit |
 | calibration_pass (the project's own) | cal_fail at most 0 | 0 at tt and ss_cold, and 0 at ff_hot on commit 02bf21e | every corner, extracted core | met on the later commit |
-| bias_startup | at most 20 us | 17.39 (tt), 19.70 (ss_cold), 17.87 (ff_hot) on the 10 us ramp, at most 0.81 on the 1 ms ramp | every corner, both ramps, extracted core | met |
+| bias_startup | at most 20 us (reference current within 2% of final, from the supply crossing 1.08 V) | 17.39 (tt), 19.70 (ss_cold), 17.87 (ff_hot) on the 10 us ramp, at most 0.81 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
 The search's final code is 14 at tt, 13 at ss_cold and 17 at ff_hot in the threshold, calibration, noise, response and packet benches of the CI run of 3d7f848, and the threshold bench's static trip code, measured on 10 us code steps down and up with det_p at rest and the DAC's off groups still held, is four under it at each corner. The response bench reads the trip of the final code from below and from above by bisection (12.57 and 12.60 mV at tt, 12.47 and 12.53 mV at ss_cold, 12.33 and 12.34 mV at ff_hot), so the detector has no hysteresis; the threshold bench's hysteresis_mv, 0.76 to 1.39 mV, is det's lag on its 0.5 mV/us sweep. Held exactly at its trip, the receiver oscillates through pb (design failure notes), which is why the noise bench takes its point just below it.
