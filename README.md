@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, sized on sg13_lv 
 
 ## Results
 
-Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 3d7f848 on a clean clone (.ci/run with HOME empty), unless a row names another run. That run ended in SIGNOFF FAIL daywur (exit 2), with SIGNOFF PASS core: besides the rows that stand in signoff/pending, the calibration bench stopped at ff_hot and one ff_hot sample of the threshold bench stopped, both with timestep too small. Commit 3d7f848 was followed by 365a06e, which keeps the packet mismatch samples at ss_cold alone, 02bf21e, which runs the calibration bench at reltol 3e-5, and fa7619e, which runs the threshold bench's code steps at reltol 3e-5; the two stopped runs were repeated on it by `signoff sim` (rows below), and CI was not run whole again. The packet, noise, threshold, DAC, response, delay, calibration, idle, decoder and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Two benches still use the core's schematic blocks (the rectifier's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
+Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in the CI run of commit 3d7f848 on a clean clone (.ci/run with HOME empty), unless a row names another run. That run ended in SIGNOFF FAIL daywur (exit 2), with SIGNOFF PASS core: besides the rows that stand in signoff/pending, the calibration bench stopped at ff_hot and one ff_hot sample of the threshold bench stopped, both with timestep too small. Commit 3d7f848 was followed by 365a06e, which keeps the packet mismatch samples at ss_cold alone, 02bf21e, which runs the calibration bench at reltol 3e-5, and fa7619e, which runs the threshold bench's code steps at reltol 3e-5; the two stopped runs were repeated on it by `signoff sim` (rows below). CI was then run whole once more, on commit 984269f (which changed documents alone since fa7619e), on a clean clone with HOME empty: SIGNOFF PASS core and SIGNOFF OPEN daywur, exit 0, where everything that failed stands in signoff/pending. In that run every calibration and threshold run finished at every corner, and each row's worst, least and greatest figure equals the table's to the digits printed; the packet mismatch rows there ran two samples at ss_cold. The packet, noise, threshold, DAC, response, delay, calibration, idle, decoder and start-up rows simulate the drawn core (bias, detector, DAC and delay line) as extracted by Magic from its layout, with its exactly parallel fingers merged into instances with m (see Simulation time), with the tank, rectifier, clamp, decoder and the SAR as schematics or RTL. signoff's own table calls these figures "on the schematic", because the configuration is of kind models, but its notes and each run's cells.spice show the core extracted. Two benches still use the core's schematic blocks (the rectifier's and the bias-leak bench), because their decks find no operating point or need the schematic's device names there; they hold no row, so CI does not run them. The core is DRC clean and LVS matched, and core_delay is met on its extracted netlist (`signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS). No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | wake_0100_tt, _edges and _register (the project's own) | wake at most 0, 8 edges, no bit unlike the packet | 0, 8, 0 (register 10010100) | tt, extracted core | met |
 | wake_0110_margin (the project's own) | at least 0.504 us (0.3 us plus 3 sigma of D) | 0.81 (tt), 1.43 (ss_cold), 0.60 (ff_hot) | every corner, extracted core | met |
 | wake_0110_gap_low (the project's own) | det low at least 0.4 us in every 1 us gap | 0.52 (tt), 0.69 (ss_cold), 0.66 (ff_hot) | every corner, extracted core | met |
-| wake_0110_mismatch, _edges, _register, _margin (the project's own) | wake, 8 edges, no bit unlike the packet and a positive margin in every sample | wake and 8 edges in all four, no register error, margins 0.91 to 1.44 us (in the CI run, two samples at tt and two at ss_cold) | ss_cold, 2 samples, extracted core | met |
+| wake_0110_mismatch, _edges, _register, _margin (the project's own) | wake, 8 edges, no bit unlike the packet and a positive margin in every sample | wake and 8 edges in all four, no register error, margins 0.91 to 1.44 us (in the CI run of 3d7f848, two samples at tt and two at ss_cold); in the CI run of 984269f, two samples at ss_cold, both woke with 8 edges and no register error, margins 0.99 and 1.44 us | ss_cold, 2 samples, extracted core | met |
 | decoder_match, _clear, _joined (the project's own) | wake 1, then 0 after clear, 0 from two joined packets | 1, 0, 0, 8 det edges | tt, extracted core | met |
 | decode_14mv_0110, _0111, _1110 (stretch) | wake 1, 0, 0 | 1, 0, 0 at every corner (`make stretch` on commit 64cf6d8, outside CI, with the earlier detector, doc/stretch.rst) | every corner, extracted core | not rerun, pending in CI |
 | idle_power | at most 500 nW | 402.39 nW, over the 250 nW design sum (stretch row) | tt, extracted core | met; design sum pending |
@@ -46,8 +46,8 @@ Every figure below comes from ngspice, from `signoff run signoff/daywur.toml` in
 | detector_rise_1_step, _fall_1_step (the project's own) | at most 2 us | 0.57 and 0.95 (tt), 0.61 and 1.23 (ss_cold), 0.56 and 0.79 us (ff_hot) | every corner, extracted core | met |
 | delay | 1.6 to 3.0 us | 2.32 (tt), 2.75 (ss_cold), 1.91 (ff_hot) | every corner, extracted core | met |
 | core_delay | 1.6 to 3.0 us | met at every corner (`signoff run signoff/core.toml`, same CI run) | every corner, extracted core | met |
-| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold); at ff_hot the CI run stopped with timestep too small at 45.8 us, and at reltol 3e-5 the bench gave 55.32 (`signoff sim` of calibration at each corner, commit 02bf21e: 55.50, 55.50 and 55.32 us) | every corner, extracted core | met on the later commit |
-| calibration_pass (the project's own) | cal_fail at most 0 | 0 at tt and ss_cold, and 0 at ff_hot on commit 02bf21e | every corner, extracted core | met on the later commit |
+| calibration_time | at most 100 us | 55.50 (tt), 55.50 (ss_cold); at ff_hot the CI run stopped with timestep too small at 45.8 us, and at reltol 3e-5 the bench gave 55.32 (`signoff sim` of calibration at each corner, commit 02bf21e: 55.50, 55.50 and 55.32 us; the CI run of 984269f gave 55.32 to 55.50 us) | every corner, extracted core | met on the later commit |
+| calibration_pass (the project's own) | cal_fail at most 0 | 0 at tt and ss_cold, and 0 at ff_hot on commit 02bf21e and in the CI run of 984269f | every corner, extracted core | met on the later commit |
 | bias_startup | at most 20 us (reference current within 2% of final, from the supply crossing 1.08 V) | 17.39 (tt), 19.70 (ss_cold), 17.87 (ff_hot) on the 10 us ramp, at most 0.81 on the 1 ms ramp | every corner, both ramps, extracted core | met |
 | model_width, logic and flow rows | | not built yet | | pending |
 
@@ -112,24 +112,24 @@ The benches simulate the drawn core as Magic extracts it, with its exactly paral
 
 The packet benches run gear from one shared body, `benches/packet_body.sp`. They search at reltol 1e-5 and chgtol 1e-14 up to 61 us, while the decoder is held in reset, because at 1e-4 and at 3e-5 some decks stopped with timestep too small during the search, with no node named (design failure notes), then run the packet at reltol 1e-4 and chgtol 1e-16. Every run and resume is checked against the time it should have reached, and a deck that falls short quits at once. Once cal_done is high the control script holds the host clock's source high, as a host may, and the packet starts at 112 us, after the latest calibration that the specification allows. The calibration bench runs at reltol 3e-5, chosen on ff_hot, where 1e-4 and 1e-5 both stopped. The threshold bench replays the search at reltol 1e-4, measures the static trip code at 3e-5 and sweeps det_p at 1e-5, because the coil's node stopped some samples at other settings (design failure notes). The decoder bench runs gear at reltol 1e-4 and chgtol 1e-16, because trapezoidal steps flipped its wake flip-flop with no clock edge. Every other bench runs gear at reltol 1e-5, and every run sets `xtrtol=7`. On the extracted core the benches that start at full supply (noise, dac, threshold, response) take their operating point from a 200 us transient with 100 ns steps (`optran`), because Newton, gmin and source stepping find none there at ss_cold and ff_hot; the noise bench's operating points at its noise point are 600 us transients. The 14 mV stretch packets run outside CI, in `make stretch`.
 
-The CI run of commit 3d7f848 on a clean clone (`.ci/run` with HOME empty, on the 8-core machine) took 2,466 s and 261.9 CPU-minutes of benches, over the budget of about 200 CPU-minutes and 30 minutes (signoff/pending), and it failed on the two stops that the following commit addressed. Each figure is one thread a run, from the wall-time report that `make check` prints.
+The CI run of commit 984269f on a clean clone (`.ci/run` with HOME empty, on the 8-core machine) took 3,202 s and 343.7 CPU-minutes of benches, and that of commit 3d7f848 took 2,466 s and 261.9 CPU-minutes and failed on the two stops that the following commits addressed; both are over the budget of about 200 CPU-minutes and 30 minutes (signoff/pending). The benches whose decks did not change between the two commits took 1.41 times the CPU time in the later run (4,051 against 2,873 CPU-s), so the two columns compare benches only at a ratio of about that much. Each figure is one thread a run, from the wall-time report that `make check` prints.
 
-| Bench | Runs | CPU-seconds, 3d7f848 | CPU-seconds, 4d957a2 |
-|---|---|---|---|
-| wake_0110 (with four mismatch samples), wake_0111, wake_1110 | 13 | 8,357 | 4,104 (9 runs) |
-| threshold | 63 | 3,528 | 748 (23 runs) |
-| wake_0100 | 1 | 562 | 420 |
-| noise | 3 | 458 | 45 |
-| calibration | 3 | 395 (ff_hot stopped) | 431 |
-| response | 3 | 380 | |
-| decoder | 1 | 365 | |
-| delay_line | 3 | 275 | 255 |
-| startup | 6 | 273 | 272 |
-| dac | 3 | 263 | 132 |
-| idle | 1 | 236 | 217 |
-| core's delay_line, with the planted ramp fault | 6 | 623 | 465 |
+| Bench | Runs | CPU-seconds, 984269f | CPU-seconds, 3d7f848 | CPU-seconds, 4d957a2 |
+|---|---|---|---|---|
+| wake_0110 (with its mismatch samples), wake_0111, wake_1110 | 11 (13 in 3d7f848, with four samples) | 9,547 | 8,357 | 4,104 (9 runs) |
+| threshold | 63 | 5,471 | 3,528 | 748 (23 runs) |
+| wake_0100 | 1 | 782 | 562 | 420 |
+| noise | 3 | 720 | 458 | 45 |
+| calibration | 3 | 774 | 395 (ff_hot stopped) | 431 |
+| response | 3 | 536 | 380 | |
+| decoder | 1 | 477 | 365 | |
+| delay_line | 3 | 391 | 275 | 255 |
+| startup | 6 | 344 | 273 | 272 |
+| dac | 3 | 370 | 263 | 132 |
+| idle | 1 | 348 | 236 | 217 |
+| core's delay_line, with the planted ramp fault | 6 | 865 | 623 | 465 |
 
-The packet runs are 57% of the total; the commit after 3d7f848 keeps two of their mismatch samples (ss_cold) where the run had four.
+The packet runs are 57% of the total in the run of 3d7f848 and 50% in that of 984269f, which keeps two of their mismatch samples (ss_cold) where the earlier run had four; the threshold bench is 27% of the later run.
 
 ## Layout of the repository
 
